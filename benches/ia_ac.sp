@@ -1,0 +1,31 @@
+Lilbeat differential gain at 10 Hz
+* Row gain. Prints the signed gain: negative when OUT is in antiphase with INP - INN.
+.include $ROOT/src/lilbeat_core.sp
+.include $ROOT/benches/fixture_ia.inc
+
+* differential input at mid-supply common mode
+VCM cm 0 {vdd/2}
+VDP inps cm dc 0 ac 0.5
+VDN inns cm dc 0 ac 0.5 180
+
+* awake and released
+VBEN bias_en 0 {dvdd}
+VREL rel 0 {dvdd}
+
+.control
+set num_threads=1
+op
+let offset_mv = 1000 * (v(out) - v(ref))
+echo "out_offset_mv = $&offset_mv"
+let live = abs(offset_mv) < 100
+if live
+  ac lin 1 10 10
+  let g = real(v(out))
+  let ph = 180 / pi * cph(v(out))
+  echo "gain = $&g"
+  echo "phase_deg = $&ph"
+else
+  echo "error: amplifier not at its operating point, OUT - REF = $&offset_mv mV"
+end
+.endc
+.end

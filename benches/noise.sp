@@ -1,0 +1,52 @@
+Lilbeat input-referred noise, 0.5 to 150 Hz
+* Rows noise, noise_stretch and noise_low_cm. .noise of the whole amplifier, the 10 kOhm sources
+* included; input-referred to the differential source VD. The post script lists the largest
+* contributors and the rppd 1/f total.
+.include $ROOT/src/lilbeat_core.sp
+.include $ROOT/benches/fixture_ia.inc
+
+* differential source in series with INP
+VCM cm 0 {vdd/2}
+VD inps cm dc 0 ac 1
+VZ inns cm dc 0
+
+* awake and released
+VBEN bias_en 0 {dvdd}
+VREL rel 0 {dvdd}
+
+.control
+set num_threads=1
+
+* mid-supply common mode
+op
+let offset_mv = 1000 * (v(out) - v(ref))
+echo "out_offset_mv = $&offset_mv"
+if abs(offset_mv) < 100
+  noise v(out) vd dec 20 0.5 150 1
+  setplot noise2
+  write noise_mid.raw
+  let vin = 1e6 * inoise_total
+  echo "vin_rms_uv = $&vin"
+  setplot noise1
+  write noise_density.raw inoise_spectrum
+else
+  echo "error: amplifier not at its operating point"
+end
+
+* common mode near ground
+let worst = 0
+foreach cm 0 0.1 0.2
+  alter vcm dc = $cm
+  op
+  noise v(out) vd dec 20 0.5 150
+  setplot noise2
+  let vin = 1e6 * inoise_total
+  echo "vin_rms_uv at cm $cm V: $&vin"
+  if vin > worst
+    let worst = vin
+  end
+  setplot const
+end
+echo "vin_rms_low_cm_uv = $&worst"
+.endc
+.end

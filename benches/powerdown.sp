@@ -1,0 +1,34 @@
+Lilbeat power-down current and junctions
+* Row powerdown_current: AVDD and DVDD pin currents together, logic inputs low, averaged over the
+* last 0.5 ms of a 1 ms transient. The post script gives the largest VCE at mid-supply common mode
+* (design review R2) and the largest reverse VBE with the inputs anywhere from 0 V to AVDD.
+.include $ROOT/src/lilbeat_core.sp
+.include $ROOT/benches/fixture_ia.inc
+
+* inputs at mid-supply, logic low
+VCM cm 0 {vdd/2}
+VDP inps cm 0
+VDN inns cm 0
+VBEN bias_en 0 0
+VREL rel 0 0
+
+.save i(vavdd) i(vdvdd) v(out) v(ref)
+.control
+set num_threads=1
+tran 10u 1m 0 10u
+meas tran iavdd avg i(vavdd) from=0.5m to=1m
+meas tran idvdd avg i(vdvdd) from=0.5m to=1m
+let ipd_na = -1e9 * (iavdd + idvdd)
+let clamp_mv = 1000 * abs(v(out)[length(v(out)) - 1] - v(ref)[length(v(ref)) - 1])
+echo "ipd_na = $&ipd_na"
+echo "out_minus_ref_mv = $&clamp_mv"
+
+* junctions over the input common mode
+save all
+op
+let vmax = v(avdd)
+write powerdown_mid.raw
+dc vcm 0 $&vmax 0.05
+write powerdown_cm.raw
+.endc
+.end

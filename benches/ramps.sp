@@ -1,0 +1,52 @@
+Lilbeat supply ramps in either order
+* Design review R5. Two amplifiers: one sees AVDD ramp up with DVDD absent (held at 0 V through
+* 1 MOhm), the other has DVDD and its logic low first and AVDD after. Each must stay powered
+* down and clamped: AVDD current and OUT - REF are read 200 us after the ramp.
+
+* AVDD first, DVDD absent
+VAA avdd_a 0 pwl(0 0 50u 0 150u {vdd})
+VRA refs_a 0 pwl(0 0 50u 0 150u {vdd/2})
+RRA refs_a ref_a 10
+RDA dvdd_a 0 1meg
+VCA cm_a 0 pwl(0 0 50u 0 150u {vdd/2})
+RPA cm_a inp_a 10k
+RNA cm_a inn_a 10k
+CLA out_a 0 20p
+RLA out_a 0 1meg
+XCA avdd_a 0 dvdd_a inp_a inn_a ref_a out_a ben_a rel_a lilbeat_core
+RBA ben_a 0 1meg
+RLLA rel_a 0 1meg
+
+* DVDD first, logic low
+VAB avdd_b 0 pwl(0 0 50u 0 150u {vdd})
+VRB refs_b 0 pwl(0 0 50u 0 150u {vdd/2})
+RRB refs_b ref_b 10
+VDB dvdd_b 0 {dvdd}
+VCB cm_b 0 pwl(0 0 50u 0 150u {vdd/2})
+RPB cm_b inp_b 10k
+RNB cm_b inn_b 10k
+CLB out_b 0 20p
+RLB out_b 0 1meg
+XCB avdd_b 0 dvdd_b inp_b inn_b ref_b out_b ben_b rel_b lilbeat_core
+VBB ben_b 0 0
+VLB rel_b 0 0
+
+.save i(vaa) i(vab) i(vdb) v(out_a) v(ref_a) v(out_b) v(ref_b)
+.control
+set num_threads=1
+tran 1u 350u uic
+meas tran ia avg i(vaa) from=300u to=350u
+meas tran ib avg i(vab) from=300u to=350u
+meas tran idb avg i(vdb) from=300u to=350u
+meas tran oa avg par('v(out_a) - v(ref_a)') from=300u to=350u
+meas tran ob avg par('v(out_b) - v(ref_b)') from=300u to=350u
+let ia_na = -1e9 * ia
+let ib_na = -1e9 * (ib + idb)
+let oa_mv = 1e3 * abs(oa)
+let ob_mv = 1e3 * abs(ob)
+echo "idd_avdd_first_na = $&ia_na"
+echo "out_ref_avdd_first_mv = $&oa_mv"
+echo "idd_dvdd_first_na = $&ib_na"
+echo "out_ref_dvdd_first_mv = $&ob_mv"
+.endc
+.end

@@ -1,0 +1,42 @@
+Lilbeat PTAT generator start-up
+* Row startup: from its zero-current state (power-down operating point), the enable rises through
+* a logic buffer and a level shifter; the time until every output current stays within 5 % of its
+* final value. The outputs feed the three op-amps and the switch bias, as in the amplifier,
+* through 0 V ammeters.
+
+* supplies
+VAVDD avdd 0 {vdd}
+VDVDD dvdd 0 {dvdd}
+VMID mid 0 {vdd/2}
+
+* enable: 1.2 V logic edge at 20 us
+VEN en 0 pwl(0 0 20u 0 20.01u {dvdd})
+XBUF enb en dvdd 0 sg13g2_buf_1
+XLS dvdd avdd 0 enb enh enhb lb_lvlshift
+
+* generator under test
+XPTAT avdd 0 enh enhb io1 io2 io3 io4 lb_ptat
+VAM1 io1 ib1 0
+VAM2 io2 ib2 0
+VAM3 io3 ib3 0
+VAM4 io4 ib4 0
+
+* its loads: switch bias and three op-amps as followers at mid-supply
+XSWB avdd 0 ib4 enh enhb vsw vcq lb_swbias
+XA1 mid o1 o1 avdd 0 ib1 vsw vcq enh enhb lb_opamp
+XA2 mid o2 o2 avdd 0 ib2 vsw vcq enh enhb lb_opamp
+XA3 mid o3 o3 avdd 0 ib3 vsw vcq enh enhb lb_opamp
+
+.save i(vam1) i(vam2) i(vam3) i(vam4) v(enh)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let i_off = abs(i(vam1)) + abs(i(vam2)) + abs(i(vam3)) + abs(i(vam4))
+let i_off_na = 1e9 * i_off
+echo "off current of the four outputs: $&i_off_na nA"
+tran 0.1u 420u 0 0.2u
+wrdata startup.dat i(vam1) i(vam2) i(vam3) i(vam4) v(enh)
+.endc
+.end

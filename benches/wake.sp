@@ -1,0 +1,34 @@
+Lilbeat wake-up with the sequencer
+* Rows wake_time, wake_settle and vce_wake. The sequencer's RTL runs in Icarus through d_cosim on
+* a 32.768 kHz bench clock with 10 ns edges; its outputs drive the amplifier's logic inputs. EN
+* rises at 100 us with 50 mV across the inputs. The post script measures VALID, OUT against its
+* value 2 ms after EN, the clamp before EN, and every npn13G2 junction over the whole run.
+.include $ROOT/src/lilbeat_core.sp
+.include $ROOT/benches/fixture_ia.inc
+
+* 50 mV differential input at mid-supply common mode
+VCM cm 0 {vdd/2}
+VDP inps cm 25m
+VDN inns cm -25m
+
+* bench clock, reset and enable at DVDD
+VCLK clk 0 pulse(0 {dvdd} 10u 10n 10n 15.249u 30.518u)
+VRST rst_n 0 pwl(0 0 10u 0 10.01u {dvdd})
+VEN en 0 pwl(0 0 100u 0 100.01u {dvdd})
+
+* sequencer
+AIN [en rst_n clk] [d_en d_rst_n d_clk] logic_in
+.model logic_in adc_bridge in_low={0.3 * dvdd} in_high={0.7 * dvdd} rise_delay=1n fall_delay=1n
+ASEQ [d_en d_rst_n d_clk] [d_valid d_rel d_bias_en] null lb_seq_rtl
+.model lb_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lb_seq_cosim"]
+AOUT [d_valid d_rel d_bias_en] [valid rel bias_en] logic_out
+.model logic_out dac_bridge out_low=0 out_high={dvdd} t_rise=10n t_fall=10n
+
+.control
+set num_threads=1
+save all
+tran 1u 2.15m 0 2u
+linearize
+write wake.raw
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Lilbeat measurement code: ngspice result files, netlist probes and bench figures."""

@@ -1,0 +1,165 @@
+"""Figures from waveforms and sweeps: gain, crossings, settling, phase margin, spreads."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A figure can't be measured from the data given."""
+
+
+def _arrays(*arrays):
+    out = [np.asarray(a, dtype=float) for a in arrays]
+    n = len(out[0])
+    for a in out:
+        if a.ndim != 1 or len(a) != n:
+            raise MeasureError("arrays must be one-dimensional and of one length")
+        if not np.all(np.isfinite(a)):
+            raise MeasureError("data holds NaN or infinite values")
+    if n < 2:
+        raise MeasureError("need at least two samples")
+    if np.any(np.diff(out[0]) <= 0):
+        raise MeasureError("time or frequency must rise strictly")
+    return out
+
+
+def sine_fit(t, y, freq):
+    """Least-squares fit y = a sin(wt) + b cos(wt) + c; return complex amplitude a + jb and c."""
+    t, y = _arrays(t, y)
+    if freq <= 0:
+        raise MeasureError("frequency must be positive")
+    if (t[-1] - t[0]) * freq < 1.0:
+        raise MeasureError("record shorter than one period")
+    w = 2 * np.pi * freq
+    basis = np.column_stack([np.sin(w * t), np.cos(w * t), np.ones_like(t)])
+    weights = np.gradient(t)
+    coeffs, *_ = np.linalg.lstsq(basis * weights[:, None], y * weights, rcond=None)
+    return complex(coeffs[0], coeffs[1]), float(coeffs[2])
+
+
+def sine_gain(t, x, y, freq, t_start=None):
+    """Signed gain of y against x at freq: |Y|/|X|, negative where y is in antiphase."""
+    t, x, y = _arrays(t, x, y)
+    if t_start is not None:
+        keep = t >= t_start
+        t, x, y = t[keep], x[keep], y[keep]
+    x_amp, _ = sine_fit(t, x, freq)
+    y_amp, _ = sine_fit(t, y, freq)
+    if abs(x_amp) < 1e-15:
+        raise MeasureError("input has no component at the test frequency")
+    ratio = y_amp / x_amp
+    return float(np.sign(ratio.real) * abs(ratio)) if ratio.real != 0 else float(abs(ratio))
+
+
+def crossing(t, y, level, edge="rise", after=None):
+    """Time of the first crossing of level on the given edge ('rise' or 'fall') after a time."""
+    t, y = _arrays(t, y)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    for i in range(1, len(t)):
+        a, b = y[i - 1] - level, y[i] - level
+        if edge == "rise" and a < 0 <= b or edge == "fall" and a > 0 >= b:
+            when = float(t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a))
+            if after is None or when >= after:
+                return when
+    raise MeasureError(f"no {edge} through {level} after {after}")
+
+
+def value_at(t, y, when):
+    """Linear interpolation of y at time when, which must lie inside the record."""
+    t, y = _arrays(t, y)
+    if when < t[0] or when > t[-1]:
+        raise MeasureError(f"time {when} outside the record {t[0]} to {t[-1]}")
+    return float(np.interp(when, t, y))
+
+
+def settle_time(t, y, t0, tolerance, final=None):
+    """Time from t0 until y enters final +/- tolerance and stays there to the end of the record.
+
+    final defaults to the last sample. Returns 0 if y is inside the band from t0 on.
+    """
+    t, y = _arrays(t, y)
+    if tolerance <= 0:
+        raise MeasureError("tolerance must be positive")
+    if t0 < t[0] or t0 >= t[-1]:
+        raise MeasureError("t0 outside the record")
+    if final is None:
+        final = y[-1]
+    outside = np.abs(y - final) > tolerance
+    outside &= t >= t0
+    if outside[-1]:
+        raise MeasureError("signal ends outside the band: not settled")
+    if not outside.any():
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    a, b = abs(y[last] - final) - tolerance, abs(y[last + 1] - final) - tolerance
+    t_enter = t[last] + (t[last + 1] - t[last]) * a / (a - b) if a != b else t[last + 1]
+    return float(t_enter - t0)
+
+
+def phase_margin(freq, loop):
+    """Phase margin in degrees of a loop gain T(f) (complex), at its first unity crossing.
+
+    T is the return ratio, positive at low frequency for a stable negative-feedback loop.
+    """
+    freq = np.asarray(freq, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if freq.ndim != 1 or loop.shape != freq.shape or len(freq) < 2:
+        raise MeasureError("frequency and loop gain must be one-dimensional and of one length")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop))):
+        raise MeasureError("data holds NaN or infinite values")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency must rise strictly")
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below unity at the lowest frequency")
+    below = np.nonzero(magnitude <= 1)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls to unity")
+    i = int(below[0])
+    phase = np.unwrap(np.angle(loop))
+    if abs(phase[0]) > np.pi / 2:
+        raise MeasureError("loop gain is not positive at low frequency: wrong sign")
+    lm = np.log(magnitude[i - 1:i + 1])
+    lf = np.log(freq[i - 1:i + 1])
+    share = lm[0] / (lm[0] - lm[1])
+    phase_unity = phase[i - 1] + share * (phase[i] - phase[i - 1])
+    return float(180.0 + np.degrees(phase_unity))
+
+
+def unity_frequency(freq, loop):
+    """Frequency where |T| first falls through 1 (log interpolation)."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(np.asarray(loop, dtype=complex))
+    below = np.nonzero(magnitude <= 1)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasureError("no unity crossing inside the sweep")
+    i = int(below[0])
+    lm = np.log(magnitude[i - 1:i + 1])
+    lf = np.log(freq[i - 1:i + 1])
+    return float(np.exp(lf[0] + (lf[1] - lf[0]) * lm[0] / (lm[0] - lm[1])))
+
+
+def spread_pct(values):
+    """(max - min) / min in percent, over values that must all be positive."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2:
+        raise MeasureError("need at least two values")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("values hold NaN or infinite entries")
+    low = values.min()
+    if low <= 0:
+        raise MeasureError("values must be positive")
+    return float((values.max() - low) / low * 100.0)
+
+
+def worst(values, names, pick="max"):
+    """The largest (or smallest) value and its name."""
+    values = np.asarray(values, dtype=float)
+    if len(values) == 0 or len(values) != len(names):
+        raise MeasureError("need values and one name for each")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("values hold NaN or infinite entries")
+    if pick not in ("max", "min"):
+        raise MeasureError(f"pick must be 'max' or 'min', not {pick!r}")
+    i = int(np.argmax(values) if pick == "max" else np.argmin(values))
+    return float(values[i]), names[i]

@@ -1,0 +1,111 @@
+import numpy as np
+import pytest
+
+from lbmeas import measure
+from lbmeas.measure import MeasureError
+
+
+def test_sine_gain_known_value():
+    t = np.linspace(0, 0.3, 6001)
+    x = 1e-3 * np.sin(2 * np.pi * 10 * t)
+    y = 1.65 + 5e-3 * np.sin(2 * np.pi * 10 * t)
+    assert measure.sine_gain(t, x, y, 10.0) == pytest.approx(5.0, rel=1e-6)
+
+
+def test_sine_gain_sign_and_factor_two():
+    t = np.linspace(0, 0.3, 6001)
+    x = 1e-3 * np.sin(2 * np.pi * 10 * t)
+    inverted = 1.65 - 5e-3 * np.sin(2 * np.pi * 10 * t)
+    assert measure.sine_gain(t, x, inverted, 10.0) == pytest.approx(-5.0, rel=1e-6)
+    halved = 2.5e-3 * np.sin(2 * np.pi * 10 * t)
+    assert measure.sine_gain(t, x, halved, 10.0) == pytest.approx(2.5, rel=1e-6)
+
+
+def test_sine_gain_uneven_steps_and_start():
+    rng = np.random.default_rng(3)
+    t = np.sort(rng.uniform(0, 0.3, 4000))
+    t = np.unique(t)
+    x = 1e-3 * np.sin(2 * np.pi * 10 * t)
+    y = np.where(t < 0.05, 3.0, 1.65 + 4.9e-3 * np.sin(2 * np.pi * 10 * t))
+    assert measure.sine_gain(t, x, y, 10.0, t_start=0.1) == pytest.approx(4.9, rel=1e-3)
+
+
+def test_sine_gain_fails_without_input_or_record():
+    t = np.linspace(0, 0.3, 3001)
+    with pytest.raises(MeasureError):
+        measure.sine_gain(t, np.zeros_like(t), np.sin(t), 10.0)
+    with pytest.raises(MeasureError):
+        measure.sine_gain(t[:10], np.sin(t[:10]), np.sin(t[:10]), 10.0)
+    bad = np.sin(t)
+    bad[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure.sine_gain(t, bad, bad, 10.0)
+
+
+def test_crossing_edges():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    y = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert measure.crossing(t, y, 0.5, "rise") == pytest.approx(0.5)
+    assert measure.crossing(t, y, 0.5, "fall") == pytest.approx(1.5)
+    assert measure.crossing(t, y, 0.5, "rise", after=1.0) == pytest.approx(2.5)
+    with pytest.raises(MeasureError):
+        measure.crossing(t, y, 2.0, "rise")
+    with pytest.raises(MeasureError):
+        measure.crossing(t, y, 0.5, "up")
+
+
+def test_settle_time_known_exponential():
+    t = np.linspace(0, 1e-3, 100001)
+    tau = 50e-6
+    y = np.where(t < 1e-4, 0.0, 1e-6 * (1 - np.exp(-(t - 1e-4) / tau)))
+    settle = measure.settle_time(t, y, 1e-4, 0.05e-6, final=1e-6)
+    assert settle == pytest.approx(tau * np.log(20), rel=1e-3)
+
+
+def test_settle_time_ringing_uses_last_exit():
+    t = np.linspace(0, 1.0, 10001)
+    y = 1 + np.exp(-t / 0.1) * np.cos(2 * np.pi * 20 * t)
+    settle = measure.settle_time(t, y, 0.0, 0.05, final=1.0)
+    assert 0.2 < settle < 0.31
+    with pytest.raises(MeasureError):
+        measure.settle_time(t, y, 0.0, 0.05, final=2.0)
+
+
+def test_phase_margin_two_pole_loop():
+    f = np.logspace(0, 8, 4001)
+    a0, p1, p2 = 1e4, 10.0, 1e5
+    loop = a0 / ((1 + 1j * f / p1) * (1 + 1j * f / p2))
+    fu = measure.unity_frequency(f, loop)
+    expected = 180 - np.degrees(np.arctan(fu / p1) + np.arctan(fu / p2))
+    assert measure.phase_margin(f, loop) == pytest.approx(expected, abs=0.05)
+    assert 45 < expected < 60
+
+
+def test_phase_margin_rejects_inverted_or_short_loops():
+    f = np.logspace(0, 8, 801)
+    loop = 1e4 / ((1 + 1j * f / 10) * (1 + 1j * f / 1e6))
+    with pytest.raises(MeasureError):
+        measure.phase_margin(f, -loop)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(f[:10], loop[:10])
+    with pytest.raises(MeasureError):
+        measure.phase_margin(f, loop / 1e5)
+
+
+def test_spread_pct_both_orders():
+    assert measure.spread_pct([1.0, 1.25]) == pytest.approx(25.0)
+    assert measure.spread_pct([1.25, 1.0]) == pytest.approx(25.0)
+    assert measure.spread_pct([2.0, 1.0, 1.5]) == pytest.approx(100.0)
+    with pytest.raises(MeasureError):
+        measure.spread_pct([1.0, 0.0])
+    with pytest.raises(MeasureError):
+        measure.spread_pct([1.0])
+
+
+def test_worst_both_orders():
+    assert measure.worst([55.0, 62.0], ["a1", "a2"], "min") == (55.0, "a1")
+    assert measure.worst([62.0, 55.0], ["a1", "a2"], "min") == (55.0, "a2")
+    assert measure.worst([1.1, 1.3], ["q1", "q2"], "max") == (1.3, "q2")
+    assert measure.worst([1.3, 1.1], ["q1", "q2"], "max") == (1.3, "q1")
+    with pytest.raises(MeasureError):
+        measure.worst([], [], "max")
