@@ -44,8 +44,9 @@ dc vcm 0 $&vmax 0.02
 write gm_flat_dc.raw
 
 * gain at 10 kHz at 34 common-mode points
-let n = 34
 setplot const
+let vmax = op1.vmax
+let n = 34
 let cmv = vector(n)
 let gmv = vector(n)
 let outv = vector(n)
@@ -54,10 +55,11 @@ while i < n
   let x = vmax * i / (n - 1)
   alter vcm dc = $&x
   op
-  let const.cmv[i] = v(inp)
-  let const.outv[i] = v(out) - v(mid)
+  let const.cmv[const.i] = v(inp)
+  let const.outv[const.i] = v(out) - v(mid)
   ac lin 1 10k 10k
-  let const.gmv[i] = mag(v(out))
+  let const.gmv[const.i] = mag(v(out))
+  setplot const
   let i = i + 1
 end
 setplot new

@@ -17,7 +17,7 @@ set num_threads=1
 op
 let offset_mv = 1000 * (v(out) - v(ref))
 echo "out_offset_mv = $&offset_mv"
-let live = abs(offset_mv) < 100
+let live = abs(offset_mv) lt 100
 if live
   ac lin 1 10 10
   let g = real(v(out))

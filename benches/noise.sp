@@ -34,6 +34,7 @@ else
 end
 
 * common mode near ground
+setplot const
 let worst = 0
 foreach cm 0 0.1 0.2
   alter vcm dc = $cm
@@ -42,11 +43,11 @@ foreach cm 0 0.1 0.2
   setplot noise2
   let vin = 1e6 * inoise_total
   echo "vin_rms_uv at cm $cm V: $&vin"
-  if vin > worst
-    let worst = vin
+  if vin > const.worst
+    let const.worst = vin
   end
-  setplot const
 end
+setplot const
 echo "vin_rms_low_cm_uv = $&worst"
 .endc
 .end

@@ -14,8 +14,8 @@ def main():
     plot = raw.read_one(os.path.join(folder, "noise_mid.raw"))
     total = float(np.real(plot["inoise_total"][0]))
     entries = {}
-    for name in plot.names:
-        key = name.lower()
+    for name in plot.keys():
+        key = name
         if key.startswith("inoise_total_"):
             entries[key[len("inoise_total_"):]] = float(np.real(plot[name][0]))
     # a device entry is one that no other entry extends with a noise-source suffix

@@ -2,6 +2,7 @@ Lilbeat supply ramps in either order
 * Design review R5. Two amplifiers: one sees AVDD ramp up with DVDD absent (held at 0 V through
 * 1 MOhm), the other has DVDD and its logic low first and AVDD after. Each must stay powered
 * down and clamped: AVDD current and OUT - REF are read 200 us after the ramp.
+.include $ROOT/src/lilbeat_core.sp
 
 * AVDD first, DVDD absent
 VAA avdd_a 0 pwl(0 0 50u 0 150u {vdd})
@@ -38,8 +39,10 @@ tran 1u 350u uic
 meas tran ia avg i(vaa) from=300u to=350u
 meas tran ib avg i(vab) from=300u to=350u
 meas tran idb avg i(vdb) from=300u to=350u
-meas tran oa avg par('v(out_a) - v(ref_a)') from=300u to=350u
-meas tran ob avg par('v(out_b) - v(ref_b)') from=300u to=350u
+let diff_a = v(out_a) - v(ref_a)
+let diff_b = v(out_b) - v(ref_b)
+meas tran oa avg diff_a from=300u to=350u
+meas tran ob avg diff_b from=300u to=350u
 let ia_na = -1e9 * ia
 let ib_na = -1e9 * (ib + idb)
 let oa_mv = 1e3 * abs(oa)

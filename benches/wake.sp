@@ -17,8 +17,10 @@ VRST rst_n 0 pwl(0 0 10u 0 10.01u {dvdd})
 VEN en 0 pwl(0 0 100u 0 100.01u {dvdd})
 
 * sequencer
+* One threshold: a band between in_low and in_high passes X to the RTL, and 0-X-1 would
+* count as two rising clock edges.
 AIN [en rst_n clk] [d_en d_rst_n d_clk] logic_in
-.model logic_in adc_bridge in_low={0.3 * dvdd} in_high={0.7 * dvdd} rise_delay=1n fall_delay=1n
+.model logic_in adc_bridge in_low={0.5 * dvdd} in_high={0.5 * dvdd} rise_delay=1n fall_delay=1n
 ASEQ [d_en d_rst_n d_clk] [d_valid d_rel d_bias_en] null lb_seq_rtl
 .model lb_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lb_seq_cosim"]
 AOUT [d_valid d_rel d_bias_en] [valid rel bias_en] logic_out

@@ -18,7 +18,8 @@ def junction_extremes(plot, devices):
     """Largest VCE and largest reverse VBE over all devices and all points of a plot.
 
     devices: instances with nodes (collector, base, emitter, ...). Returns
-    (vce_max, vce_device, vbe_reverse_max, vbe_device).
+    (vce_max, vce_device, vbe_reverse_max, vbe_device). The reverse VBE is never below zero:
+    where every junction stays forward-biased it is 0 V, at the device nearest to reverse.
     """
     if not devices:
         raise MeasureError("no npn13G2 found in the netlist")
@@ -34,4 +35,4 @@ def junction_extremes(plot, devices):
             best_vce = (vce, device.path)
         if reverse > best_reverse[0]:
             best_reverse = (reverse, device.path)
-    return best_vce[0], best_vce[1], best_reverse[0], best_reverse[1]
+    return best_vce[0], best_vce[1], max(best_reverse[0], 0.0), best_reverse[1]

@@ -20,6 +20,10 @@ class Plot:
     def scale(self):
         return self.data[:, 0]
 
+    def keys(self):
+        """Vector names in lower case, with any v( ) wrapper taken off."""
+        return [_key(name) for name in self.names]
+
     def __contains__(self, vector):
         return _key(vector) in self._index()
 
