@@ -28,7 +28,7 @@ if abs(offset_mv) < 100
   let vin = 1e6 * inoise_total
   echo "vin_rms_uv = $&vin"
   setplot noise1
-  write noise_density.raw inoise_spectrum
+  write noise_density.raw
 else
   echo "error: amplifier not at its operating point"
 end

@@ -7,30 +7,54 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from lbmeas import benchdata, raw
+from lbmeas import benchdata, measure, netlist, raw
+
+F_LOW, F_HIGH = 0.5, 150.0
+
+
+def device_totals(plot):
+    """Integrated input noise of each device (its sub-sources folded in), in V rms."""
+    entries = {}
+    for key in plot.keys():
+        if key.startswith("inoise_total_"):
+            entries[key[len("inoise_total_"):]] = float(np.real(plot[key][0]))
+    # a device entry is one that does not extend another entry with a noise-source suffix
+    return {name: value for name, value in entries.items()
+            if not any(name.startswith(other + "_") for other in entries if other != name)}
+
+
+def rppd_flicker(folder, density):
+    """Input-referred 1/f noise of every rppd resistor, fitted from its output spectrum."""
+    cells = [os.path.join(folder, "cells.spice")]
+    resistors = netlist.flatten([os.path.join(folder, "run.sp")] + cells, ["rppd"])
+    if not resistors:
+        raise measure.MeasureError("no rppd found in the netlist")
+    freq = np.real(density.scale)
+    gain_sq = (np.real(density["onoise_spectrum"]) / np.real(density["inoise_spectrum"])) ** 2
+    power = 0.0
+    for resistor in resistors:
+        name = f"onoise_n.{resistor.path}.nr1"
+        if name not in density:
+            raise measure.MeasureError(f"no noise spectrum for rppd {resistor.path}")
+        power += measure.flicker_power(freq, np.real(density[name]) ** 2 / gain_sq, F_LOW, F_HIGH)
+    return len(resistors), power
+
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    plot = raw.read_one(os.path.join(folder, "noise_mid.raw"))
-    total = float(np.real(plot["inoise_total"][0]))
-    entries = {}
-    for name in plot.keys():
-        key = name
-        if key.startswith("inoise_total_"):
-            entries[key[len("inoise_total_"):]] = float(np.real(plot[name][0]))
-    # a device entry is one that no other entry extends with a noise-source suffix
-    devices = {name: value for name, value in entries.items()
-               if not any(name.startswith(other + "_") for other in entries if other != name)}
-    flicker_rppd = sum(value ** 2 for name, value in entries.items()
-                       if name not in devices and ".nr1" in name
-                       and ("1overf" in name or "flicker" in name))
+    totals = raw.read_one(os.path.join(folder, "noise_mid.raw"))
+    total = float(np.real(totals["inoise_total"][0]))
+    devices = device_totals(totals)
     if not devices:
-        raise ValueError("noise_mid.raw holds no per-device totals")
+        raise measure.MeasureError("noise_mid.raw holds no per-device totals")
     ranked = sorted(devices.items(), key=lambda item: item[1], reverse=True)
     print(f"total {1e6 * total:.3f} uVrms; largest contributors:")
     for name, value in ranked[:5]:
         print(f"  {name:50s} {1e6 * value:8.3f} uVrms  {100 * (value / total) ** 2:5.1f} %")
-    print(f"rppd_flicker_uv = {1e6 * np.sqrt(flicker_rppd):.4f}")
+
+    count, power = rppd_flicker(folder, raw.read_one(os.path.join(folder, "noise_density.raw")))
+    print(f"1/f noise of {count} rppd resistors, fitted from their spectra:")
+    print(f"rppd_flicker_uv = {1e6 * np.sqrt(power):.4f}")
 
 
 if __name__ == "__main__":

@@ -109,3 +109,27 @@ def test_worst_both_orders():
     assert measure.worst([1.3, 1.1], ["q1", "q2"], "max") == (1.3, "q1")
     with pytest.raises(MeasureError):
         measure.worst([], [], "max")
+
+
+def test_flicker_power_known_split():
+    freq = np.logspace(np.log10(0.5), np.log10(150), 50)
+    white, corner_coeff = 4e-16, 2e-15
+    got = measure.flicker_power(freq, white + corner_coeff / freq, 0.5, 150)
+    assert got == pytest.approx(corner_coeff * np.log(300), rel=1e-6)
+    doubled = measure.flicker_power(freq, white + 2 * corner_coeff / freq, 0.5, 150)
+    assert doubled == pytest.approx(2 * got, rel=1e-6)
+
+
+def test_flicker_power_white_only_is_zero():
+    freq = np.logspace(np.log10(0.5), np.log10(150), 50)
+    assert measure.flicker_power(freq, np.full_like(freq, 4e-16), 0.5, 150) == pytest.approx(0, abs=1e-24)
+
+
+def test_flicker_power_bad_input_fails():
+    freq = np.logspace(np.log10(0.5), np.log10(150), 50)
+    with pytest.raises(MeasureError):
+        measure.flicker_power(freq, -np.ones_like(freq), 0.5, 150)
+    with pytest.raises(MeasureError):
+        measure.flicker_power(freq, np.ones_like(freq), 200, 300)
+    with pytest.raises(MeasureError):
+        measure.flicker_power(freq[::-1], np.ones_like(freq), 0.5, 150)

@@ -163,3 +163,27 @@ def worst(values, names, pick="max"):
         raise MeasureError(f"pick must be 'max' or 'min', not {pick!r}")
     i = int(np.argmax(values) if pick == "max" else np.argmin(values))
     return float(values[i]), names[i]
+
+
+def flicker_power(freq, density_sq, f_low, f_high):
+    """Integrated 1/f part of a noise power density, from f_low to f_high.
+
+    Fits density_sq = a + b / f by least squares over the points inside the band and returns
+    b ln(f_high / f_low), in the density's unit times hertz. A fit with b below zero (no 1/f
+    part at all) gives 0.
+    """
+    freq, density_sq = _arrays(freq, density_sq)
+    if not 0 < f_low < f_high:
+        raise MeasureError("band must satisfy 0 < f_low < f_high")
+    keep = (freq >= f_low * (1 - 1e-9)) & (freq <= f_high * (1 + 1e-9))
+    if keep.sum() < 3:
+        raise MeasureError("fewer than three points inside the band")
+    if np.any(density_sq[keep] < 0):
+        raise MeasureError("noise power density below zero")
+    basis = np.column_stack([np.ones(keep.sum()), 1.0 / freq[keep]])
+    # weight each point by 1/S so that the white floor and the 1/f rise count alike
+    inside = density_sq[keep]
+    scale = np.divide(1.0, inside, out=np.zeros_like(inside), where=inside > 0)
+    (white, flicker), *_ = np.linalg.lstsq(basis * scale[:, None], density_sq[keep] * scale,
+                                           rcond=None)
+    return float(max(flicker, 0.0) * np.log(f_high / f_low))
