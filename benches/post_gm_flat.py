@@ -20,8 +20,15 @@ def main():
     if np.max(np.abs(out_error)) > 0.2:
         bad = cm[np.argmax(np.abs(out_error))]
         raise measure.MeasureError(f"servo lost OUT at CM {bad:.2f} V: op-amp not in its linear range")
-    for x, a in zip(cm, gain):
-        print(f"cm {x:5.2f} V  |A(10 kHz)| {a:8.3f}")
+    # with the servo closed, OUT - MID = INN - CM = minus the input offset
+    offset = -out_error
+    for x, a, v in zip(cm, gain, offset):
+        print(f"cm {x:5.2f} V  |A(10 kHz)| {a:8.3f}  offset {1e3 * v:8.3f} mV")
+    window = (cm >= 1.2 - 1e-6) & (cm <= 2.0 + 1e-6)
+    if window.sum() < 2:
+        raise measure.MeasureError("fewer than two points between 1.2 and 2.0 V of CM")
+    span = float(np.ptp(offset[window]))
+    print(f"offset_span_mv = {1e3 * span:.4f}")
     spread = measure.spread_pct(gain)
     low, low_cm = measure.worst(gain, list(cm), "min")
     high, high_cm = measure.worst(gain, list(cm), "max")

@@ -9,8 +9,10 @@
 * Q1 side runs at twice the current on 2 devices against 16: delta-VBE = VT ln16 = 72 mV.
 * Each npn13G2 instance has its own area draw (10 %), so Q1 is two devices, not one.
 * Layout: 3 x 6 array, Q1A/Q1B on the two centre sites, Q2A..Q2P around them.
-XQ1A E1 E1 AVSS AVSS npn13G2 Nx=1
-XQ1B E1 E1 AVSS AVSS npn13G2 Nx=1
+* selft=0 on Q1A/Q1B: at fast, 85 C the power-down operating point stalls in the model's
+* self-heating limiter (NaN) at zero current; at 1 uA the self-heating is about 10 mK
+XQ1A E1 E1 AVSS AVSS npn13G2 Nx=1 selft=0
+XQ1B E1 E1 AVSS AVSS npn13G2 Nx=1 selft=0
 XQ2A B2 B2 AVSS AVSS npn13G2 Nx=1
 XQ2B B2 B2 AVSS AVSS npn13G2 Nx=1
 XQ2C B2 B2 AVSS AVSS npn13G2 Nx=1
