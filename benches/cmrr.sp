@@ -16,6 +16,10 @@ VREL rel 0 {dvdd}
 
 .control
 set num_threads=1
+* Newton and gmin stepping fail on the op-amps' closed common-mode loops, so the operating
+* point comes from a 200 us transient from the DC sources, in steps of at most 0.1 us (ngspice's
+* default of 10 us ends unsettled, and 0.2 us steps stall in the PTAT start-up).
+optran 0 0 0 0.1u 200u 0
 op
 let offset_mv = 1000 * (v(out) - v(ref))
 echo "out_offset_mv = $&offset_mv"

@@ -25,7 +25,7 @@ VIN inp cm dc 0 ac 1
 
 * servo: INN = CM + (OUT - MID) at DC, INN = CM above a few uHz
 ESERVO sv cm out mid 1
-RSERVO sv inn 1g
+RSERVO sv inn 10k
 CSERVO inn cm 1
 
 * load as seen by an input op-amp
@@ -34,6 +34,9 @@ CLOAD out 0 2p
 
 .control
 set num_threads=1
+* Newton first: the servo's 1 F holds OUT only in a DC solution. Where Newton fails, a 200 us
+* transient stands in and the post script rejects any point where the servo lost OUT.
+optran 1 1 1 0.1u 200u 0
 set wr_singlescale
 set wr_vecnames
 op

@@ -16,6 +16,10 @@ VREL rel 0 {dvdd}
 .save v(out) v(ref) v(inps) v(inns)
 .control
 set num_threads=1
+* Newton and gmin stepping fail on the op-amps' closed common-mode loops, so the operating
+* point comes from a 200 us transient from the DC sources, in steps of at most 0.1 us (ngspice's
+* default of 10 us ends unsettled, and 0.2 us steps stall in the PTAT start-up).
+optran 0 0 0 0.1u 200u 0
 set wr_singlescale
 set wr_vecnames
 tran 50u 250m 0 100u

@@ -16,6 +16,10 @@ VREL rel 0 {dvdd}
 
 .control
 set num_threads=1
+* Newton and gmin stepping fail on the op-amps' closed common-mode loops, so the operating
+* point comes from a 200 us transient from the DC sources, in steps of at most 0.1 us (ngspice's
+* default of 10 us ends unsettled, and 0.2 us steps stall in the PTAT start-up).
+optran 0 0 0 0.1u 200u 0
 
 * mid-supply common mode
 op
@@ -23,7 +27,6 @@ let offset_mv = 1000 * (v(out) - v(ref))
 echo "out_offset_mv = $&offset_mv"
 if abs(offset_mv) < 100
   noise v(out) vd dec 20 0.5 150 1
-  setplot noise2
   write noise_mid.raw
   let vin = 1e6 * inoise_total
   echo "vin_rms_uv = $&vin"
@@ -38,9 +41,7 @@ setplot const
 let worst = 0
 foreach cm 0 0.1 0.2
   alter vcm dc = $cm
-  op
   noise v(out) vd dec 20 0.5 150
-  setplot noise2
   let vin = 1e6 * inoise_total
   echo "vin_rms_uv at cm $cm V: $&vin"
   if vin > const.worst

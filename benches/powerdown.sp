@@ -15,6 +15,9 @@ VREL rel 0 0
 .save i(vavdd) i(vdvdd) v(out) v(ref)
 .control
 set num_threads=1
+* The run starts powered down, where Newton converges; the 200 us transient in steps of at most
+* 0.1 us stands in only if it fails (ngspice's default of 10 us ends unsettled).
+optran 1 1 1 0.1u 200u 0
 tran 10u 1m 0 10u
 meas tran iavdd avg i(vavdd) from=0.5m to=1m
 meas tran idvdd avg i(vdvdd) from=0.5m to=1m

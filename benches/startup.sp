@@ -26,10 +26,17 @@ XSWB avdd 0 ib4 enh enhb vsw vcq lb_swbias
 XA1 mid o1 o1 avdd 0 ib1 vsw vcq enh enhb lb_opamp
 XA2 mid o2 o2 avdd 0 ib2 vsw vcq enh enhb lb_opamp
 XA3 mid o3 o3 avdd 0 ib3 vsw vcq enh enhb lb_opamp
+* loads like the gain network's; they also hold each output while its op-amp is off
+RL1 o1 mid 100k
+RL2 o2 mid 100k
+RL3 o3 mid 100k
 
 .save i(vam1) i(vam2) i(vam3) i(vam4) v(enh)
 .control
 set num_threads=1
+* The run starts powered down, where Newton converges; the 200 us transient in steps of at most
+* 0.1 us stands in only if it fails (ngspice's default of 10 us ends unsettled).
+optran 1 1 1 0.1u 200u 0
 set wr_singlescale
 set wr_vecnames
 op

@@ -28,6 +28,9 @@ AOUT [d_valid d_rel d_bias_en] [valid rel bias_en] logic_out
 
 .control
 set num_threads=1
+* The run starts powered down, where Newton converges; the 200 us transient in steps of at most
+* 0.1 us stands in only if it fails (ngspice's default of 10 us ends unsettled).
+optran 1 1 1 0.1u 200u 0
 save all
 tran 1u 2.15m 0 2u
 linearize

@@ -9,26 +9,27 @@
 * Q1 side runs at twice the current on 2 devices against 16: delta-VBE = VT ln16 = 72 mV.
 * Each npn13G2 instance has its own area draw (10 %), so Q1 is two devices, not one.
 * Layout: 3 x 6 array, Q1A/Q1B on the two centre sites, Q2A..Q2P around them.
-* selft=0 on Q1A/Q1B: at fast, 85 C the power-down operating point stalls in the model's
-* self-heating limiter (NaN) at zero current; at 1 uA the self-heating is about 10 mK
+* selft=0 on every core device: the model's self-heating limiter returns NaN at zero current
+* (power-down, and the start of the amplifier's operating point); at 1 uA the self-heating
+* is about 10 mK
 XQ1A E1 E1 AVSS AVSS npn13G2 Nx=1 selft=0
 XQ1B E1 E1 AVSS AVSS npn13G2 Nx=1 selft=0
-XQ2A B2 B2 AVSS AVSS npn13G2 Nx=1
-XQ2B B2 B2 AVSS AVSS npn13G2 Nx=1
-XQ2C B2 B2 AVSS AVSS npn13G2 Nx=1
-XQ2D B2 B2 AVSS AVSS npn13G2 Nx=1
-XQ2E B2 B2 AVSS AVSS npn13G2 Nx=1
-XQ2F B2 B2 AVSS AVSS npn13G2 Nx=1
-XQ2G B2 B2 AVSS AVSS npn13G2 Nx=1
-XQ2H B2 B2 AVSS AVSS npn13G2 Nx=1
-XQ2I B2 B2 AVSS AVSS npn13G2 Nx=1
-XQ2J B2 B2 AVSS AVSS npn13G2 Nx=1
-XQ2K B2 B2 AVSS AVSS npn13G2 Nx=1
-XQ2L B2 B2 AVSS AVSS npn13G2 Nx=1
-XQ2M B2 B2 AVSS AVSS npn13G2 Nx=1
-XQ2N B2 B2 AVSS AVSS npn13G2 Nx=1
-XQ2O B2 B2 AVSS AVSS npn13G2 Nx=1
-XQ2P B2 B2 AVSS AVSS npn13G2 Nx=1
+XQ2A B2 B2 AVSS AVSS npn13G2 Nx=1 selft=0
+XQ2B B2 B2 AVSS AVSS npn13G2 Nx=1 selft=0
+XQ2C B2 B2 AVSS AVSS npn13G2 Nx=1 selft=0
+XQ2D B2 B2 AVSS AVSS npn13G2 Nx=1 selft=0
+XQ2E B2 B2 AVSS AVSS npn13G2 Nx=1 selft=0
+XQ2F B2 B2 AVSS AVSS npn13G2 Nx=1 selft=0
+XQ2G B2 B2 AVSS AVSS npn13G2 Nx=1 selft=0
+XQ2H B2 B2 AVSS AVSS npn13G2 Nx=1 selft=0
+XQ2I B2 B2 AVSS AVSS npn13G2 Nx=1 selft=0
+XQ2J B2 B2 AVSS AVSS npn13G2 Nx=1 selft=0
+XQ2K B2 B2 AVSS AVSS npn13G2 Nx=1 selft=0
+XQ2L B2 B2 AVSS AVSS npn13G2 Nx=1 selft=0
+XQ2M B2 B2 AVSS AVSS npn13G2 Nx=1 selft=0
+XQ2N B2 B2 AVSS AVSS npn13G2 Nx=1 selft=0
+XQ2O B2 B2 AVSS AVSS npn13G2 Nx=1 selft=0
+XQ2P B2 B2 AVSS AVSS npn13G2 Nx=1 selft=0
 * R = VT ln16 / 1 uA; the lb_swbias drop resistor is nine of these units
 XR1 E2 B2 AVSS rppd w=1u l=286u
 

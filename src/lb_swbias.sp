@@ -30,8 +30,10 @@ XMPQ2 VCQ VPB AVDD AVDD sg13_hv_pmos w=2u l=16u ng=1 as=0.58p ad=0.58p ps=4.6u p
 XMPQ3 VCQ VPB AVDD AVDD sg13_hv_pmos w=2u l=16u ng=1 as=0.58p ad=0.58p ps=4.6u pd=4.6u
 XMPQ4 VCQ VPB AVDD AVDD sg13_hv_pmos w=2u l=16u ng=1 as=0.58p ad=0.58p ps=4.6u pd=4.6u
 
+* selft=0 on every npn13G2 here, as in lb_opamp: the self-heating limiter stalls the operating
+* point at zero current
 * VSW replica: VBE at 0.5 uA plus a PTAT drop, so VSW tracks the tail over temperature (R4)
-XQW QB QB AVSS AVSS npn13G2 Nx=1
+XQW QB QB AVSS AVSS npn13G2 Nx=1 selft=0
 * nine units of the lb_ptat core resistor at half its current: drop = 4.5 x VT ln16, about
 * 0.32 V at 27 C, independent of the rppd sheet value
 XRS1  VR  RS1  AVSS rppd w=1u l=286u
@@ -55,8 +57,8 @@ XCW VSW AVSS cap_cmim w=20u l=20u
 * VCQ stacks for the switch cascodes (R1)
 * two stacks of NPN diode and 2u/1u NMOS diode at 0.5 uA each, in parallel to halve the
 * output resistance; 2u/1u stands for the op-amp cascode density until that is fixed
-XQQ1 QC1 QC1 AVSS AVSS npn13G2 Nx=1
-XQQ2 QC2 QC2 AVSS AVSS npn13G2 Nx=1
+XQQ1 QC1 QC1 AVSS AVSS npn13G2 Nx=1 selft=0
+XQQ2 QC2 QC2 AVSS AVSS npn13G2 Nx=1 selft=0
 XMNQ1 VCQ VCQ QC1 AVSS sg13_hv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.6u pd=4.6u
 XMNQ2 VCQ VCQ QC2 AVSS sg13_hv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.6u pd=4.6u
 * 0.6 pF against gate coupling from the cascodes

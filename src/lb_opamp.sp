@@ -1,0 +1,221 @@
+* lb_opamp: NPN-input rail-to-rail op-amp for Lilbeat (A1, A2, A3)
+* Ports: INP INN (0 V to AVDD), OUT, AVDD AVSS (3.0 to 3.6 V), IB (1.0 uA PTAT into the pin),
+* VSW (current-switch base, base current only), VCQ (switch cascode gates, gate load only),
+* ENH ENHB (3.3 V enable, high = on, and its complement).
+* Direct NPN pair on T above the handover (CM > VSW); below it the current switch QS takes the
+* tail current IT and a cascoded relay mirror hands it to the lower NPN pair, whose bases are
+* lifted by VLS = VSG + VBE. The two pairs' collector currents always sum to IT: gm = IT/(2 VT).
+* Stacking QS, its cascode and the lower pair needs VLS >= VSW + 0.5 V (VSG >= 0.9 V at fast,
+* hot) and VSW + 0.1 + VLS <= AVDD - 0.3 V (VSG <= 0.86 V at slow, cold): no PMOS meets both,
+* so the relay is used and TL only needs the headroom of its own sink.
+* Folded cascode into a degenerated wide-swing NMOS mirror, class-AB common-source output,
+* Miller compensation to both output gates. About 20 uA at tt.
+.subckt lb_opamp INP INN OUT AVDD AVSS IB VSW VCQ ENH ENHB
+* Every npn13G2 has selft=0: the model's self-heating limiter returns NaN for a device at zero
+* current, which stops the operating point of the whole amplifier. At 2 uA or less a device the
+* self-heating it leaves out is below 0.1 K.
+
+* ---------------------------------------------------------------------------------------------
+* bias: IB into an NMOS diode, one 2u/8u unit per 0.5 uA (weak to moderate inversion, VDS down
+* to 0.15 V at the tail), NMOS sinks mirrored from it
+XMB1  IB IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMB2  IB IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* tail sink IT = 1 uA on T, two units like the diode
+XMT1  T IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMT2  T IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* keeper on TL, about 20 nA: W/L 1/50 of the two-unit diode
+XMKP  TL IB AVSS AVSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+* 1 uA into the degenerated PMOS reference VBP
+XMBP1 VBP IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMBP2 VBP IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* 0.5 uA into the plain PMOS reference VBQ (followers and bias stacks, noise not critical)
+XMBQ  VBQ IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* 0.5 uA sinks of the replica stacks (VCAP, VCLG, VBPC) and 1 uA of the VBPAB stack
+XMSC  VCAP IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMSL  VCLG IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMSPC VBPC IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMSA1 VBPAB IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMSA2 VBPAB IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* degenerated PMOS reference, 1 uA: 16u/32u with 255 kOhm (IR = 0.255 V); every low-noise PMOS
+* source copies this density and IR. The large gate areas here and in the folding sources,
+* class-AB sources and summing mirror keep their 1/f noise below the input pair's (about
+* 1.4 uVrms for the op-amp alone at tt, 0.5 to 150 Hz, against 12 uVrms at 2u/4u)
+XMPB  VBP VBP SPB AVDD sg13_hv_pmos w=16u l=32u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
+XRPB  AVDD SPB AVSS rppd w=3u l=2950u
+* plain PMOS reference, 0.5 uA in a 2u/8u unit
+XMPQ  VBQ VBQ AVDD AVDD sg13_hv_pmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* ---------------------------------------------------------------------------------------------
+* input switching: INB is the internal inverting base
+* transmission gate INN to INB, on when ENH; 10u/0.5u each: under 2 kOhm over 0 V to AVDD
+XTGN1 INN ENH INB AVSS sg13_hv_nmos w=10u l=0.5u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+XTGP1 INN ENHB INB AVDD sg13_hv_pmos w=10u l=0.5u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+* power-down: INB joined to INP, so both bases of each pair sit at INP (no reverse VBE)
+XTGN2 INP ENHB INB AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XTGP2 INP ENH INB AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* ---------------------------------------------------------------------------------------------
+* direct pair, 2 + 2 Nx=1 for a common-centroid layout; 0.25 uA a device keeps base current
+* and its 1/f low
+XQD1A FDA INP T AVSS npn13G2 Nx=1 selft=0
+XQD1B FDA INP T AVSS npn13G2 Nx=1 selft=0
+XQD2A FDB INB T AVSS npn13G2 Nx=1 selft=0
+XQD2B FDB INB T AVSS npn13G2 Nx=1 selft=0
+
+* current switch: base VSW (about 0.33 V above the tail at handover)
+XQS   CS VSW ES AVSS npn13G2 Nx=1 selft=0
+* emitter switch, gate VCQ: triode (VGS 1.1 V) through the handover, off once T passes
+* VCQ - VT, so ES stops near 0.9 V and QS never sees reverse VBE
+XMES  ES VCQ T AVSS sg13_hv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* QS collector cascode, gate VCQ: 10u/1u is five times the density of the VCQ reference, so
+* its VGS is lower and QS keeps VCE of about 0.5 V
+XMQC  RLY VCQ CS AVSS sg13_hv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+* relay: QS's current through a PMOS mirror and an NMOS mirror to the lower pair's sink;
+* long devices for 1:1 accuracy (ratio error is gm step at the handover)
+XMRP1 RLY RLY AVDD AVDD sg13_hv_pmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMRP2 RLN RLY AVDD AVDD sg13_hv_pmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMRN1 RLN RLN AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMRN2 TL RLN AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* lower pair, 2 + 2 Nx=1 like the direct pair
+XQL1A FLA BLP TL AVSS npn13G2 Nx=1 selft=0
+XQL1B FLA BLP TL AVSS npn13G2 Nx=1 selft=0
+XQL2A FLB BLN TL AVSS npn13G2 Nx=1 selft=0
+XQL2B FLB BLN TL AVSS npn13G2 Nx=1 selft=0
+
+* level shifters, 1 uA each: PMOS follower (bulk on source) plus NPN diode, VLS = VSG + VBE,
+* about 1.2 V; 2u/2u: VSG 0.5 V at fast, hot keeps TL 0.5 V above AVSS at CM = 0
+XMFS1 BLP VBQ AVDD AVDD sg13_hv_pmos w=4u l=8u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XQLS1 BLP BLP XLP AVSS npn13G2 Nx=1 selft=0
+XMLS1 AVSS INP XLP XLP sg13_hv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* clamp: a second follower from VCLG on the same source, so BLP <= about AVDD - 0.4 V
+XMLC1 AVSS VCLG XLP XLP sg13_hv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMFS2 BLN VBQ AVDD AVDD sg13_hv_pmos w=4u l=8u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XQLS2 BLN BLN XLN AVSS npn13G2 Nx=1 selft=0
+XMLS2 AVSS INB XLN XLN sg13_hv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMLC2 AVSS VCLG XLN XLN sg13_hv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* clamp reference: VCLG = AVDD - 0.4 V - VBE - VSG; replicas at half current, half width
+XRCL  AVDD CL1 AVSS rhigh w=1u l=590u
+XQCL  CL1 CL1 CL2 AVSS npn13G2 Nx=1 selft=0
+XMCL  VCLG VCLG CL2 CL2 sg13_hv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* ---------------------------------------------------------------------------------------------
+* folding sources, 1.5 uA: 24u/32u (density of the reference, area for 1/f) with 170 kOhm rppd,
+* IR = 0.255 V
+XMFDA FDA VBP SFDA AVDD sg13_hv_pmos w=24u l=32u ng=1 as=6.96p ad=6.96p ps=48.58u pd=48.58u
+XRFDA AVDD SFDA AVSS rppd w=3u l=1965u
+XMFDB FDB VBP SFDB AVDD sg13_hv_pmos w=24u l=32u ng=1 as=6.96p ad=6.96p ps=48.58u pd=48.58u
+XRFDB AVDD SFDB AVSS rppd w=3u l=1965u
+XMFLA FLA VBP SFLA AVDD sg13_hv_pmos w=24u l=32u ng=1 as=6.96p ad=6.96p ps=48.58u pd=48.58u
+XRFLA AVDD SFLA AVSS rppd w=3u l=1965u
+XMFLB FLB VBP SFLB AVDD sg13_hv_pmos w=24u l=32u ng=1 as=6.96p ad=6.96p ps=48.58u pd=48.58u
+XRFLB AVDD SFLB AVSS rppd w=3u l=1965u
+
+* folding cascodes, bulk on source; 96u/4u: low VSG at 1 to 1.5 uA, so a collector sits
+* VSGF + VSGC above its emitters below the cap; l = 4 um and the area keep their own 1/f
+* noise (0.9 uVrms at 24u/1u) out of the input-referred total
+XMCDA GN VGD FDA FDA sg13_hv_pmos w=96u l=4u ng=1 as=27.84p ad=27.84p ps=192.58u pd=192.58u
+XMCDB SB VGD FDB FDB sg13_hv_pmos w=96u l=4u ng=1 as=27.84p ad=27.84p ps=192.58u pd=192.58u
+XMCLA GN VGL FLA FLA sg13_hv_pmos w=96u l=4u ng=1 as=27.84p ad=27.84p ps=192.58u pd=192.58u
+XMCLB SB VGL FLB FLB sg13_hv_pmos w=96u l=4u ng=1 as=27.84p ad=27.84p ps=192.58u pd=192.58u
+
+* cascode gates: VG = min(emitter node, VCAP) + VSGF; two PMOS followers on one source node,
+* 0.5 uA, gates only on T and TL; 20u/1u for a low VSGF
+XMGD  VGD VBQ AVDD AVDD sg13_hv_pmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMGD1 AVSS T VGD VGD sg13_hv_pmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+XMGD2 AVSS VCAP VGD VGD sg13_hv_pmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+XMGL  VGL VBQ AVDD AVDD sg13_hv_pmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMGL1 AVSS TL VGL VGL sg13_hv_pmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+XMGL2 AVSS VCAP VGL VGL sg13_hv_pmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+* cap replica: VCAP = AVDD - 0.38 V - VSGC - VSGF, so a capped folding node sits near
+* AVDD - 0.4 V (IR 0.255 V plus 0.15 V for the source); cascode replica at 1/3 width
+XRCP  AVDD CP1 AVSS rhigh w=1u l=520u
+XMCP1 CP2 CP2 CP1 CP1 sg13_hv_pmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMCP2 VCAP VCAP CP2 CP2 sg13_hv_pmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+
+* ---------------------------------------------------------------------------------------------
+* summing mirror, wide-swing, 3.5 uA a side: 48u/32u with 69 kOhm rppd (IR = 0.24 V); the
+* gate area is the largest that keeps the mirror pole (about 6 pF on SB) far enough above the
+* unity-gain frequency: 72u/48u took the follower's margin from 61 to 54 degrees;
+* SB is the diode side (INB collectors), SA the output side and NMOS output gate GN
+XMM1  NM1 SB SM1 AVSS sg13_hv_nmos w=48u l=32u ng=1 as=13.92p ad=13.92p ps=96.58u pd=96.58u
+XRM1  SM1 AVSS AVSS rppd w=3u l=800u
+XMMC1 SB VBNC NM1 AVSS sg13_hv_nmos w=8u l=2u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMM2  NM2 SB SM2 AVSS sg13_hv_nmos w=48u l=32u ng=1 as=13.92p ad=13.92p ps=96.58u pd=96.58u
+XRM2  SM2 AVSS AVSS rppd w=3u l=800u
+XMMC2 GN VBNC NM2 AVSS sg13_hv_nmos w=8u l=2u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* cascode gate: 0.5 uA into a 1u/24u diode over 300 kOhm, VBNC about 1.33 V, so the mirror
+* bottoms keep VDS of about 0.35 V; cascodes l = 2 um for less DIBL between SB and GN
+XMNC  VBNC VBQ AVDD AVDD sg13_hv_pmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMNCD VBNC VBNC SNC AVSS sg13_hv_nmos w=1u l=24u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XRNC  SNC AVSS AVSS rppd w=1u l=1160u
+
+* class-AB current, 1 uA into GP and a matched 1 uA into the mirror input, so the mirror output
+* sinks it back from GN; degenerated like the reference (16u/32u), cascoded (16u/4u, l for 1/f)
+XMAB1 NAB1 VBP SAB1 AVDD sg13_hv_pmos w=16u l=32u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
+XRAB1 AVDD SAB1 AVSS rppd w=3u l=2950u
+XMAC1 GP VBPC NAB1 AVDD sg13_hv_pmos w=16u l=4u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
+XMAB2 NAB2 VBP SAB2 AVDD sg13_hv_pmos w=16u l=32u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
+XRAB2 AVDD SAB2 AVSS rppd w=3u l=2950u
+XMAC2 SB VBPC NAB2 AVDD sg13_hv_pmos w=16u l=4u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
+* PMOS cascode gate: 0.5 uA through a 1u/16u diode, VBPC about AVDD - 1.0 V
+XMPCD VBPC VBPC AVDD AVDD sg13_hv_pmos w=1u l=16u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* floating class-AB pair between GP and GN, 0.5 uA each
+XMFN  GP VBNAB GN AVSS sg13_hv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMFP  GN VBPAB GP GP sg13_hv_pmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* translinear stacks at 1 uA: floating-device replicas at twice their width, output replicas
+* at 0.4 (NMOS) and 0.5 (PMOS) of the output width, trimmed by simulation for 4 to 6 uA
+XMNA  VBNAB VBQ AVDD AVDD sg13_hv_pmos w=4u l=8u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMNA1 VBNAB VBNAB NA1 AVSS sg13_hv_nmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMNA2 NA1 NA1 AVSS AVSS sg13_hv_nmos w=1.6u l=2u ng=1 as=0.46p ad=0.46p ps=3.78u pd=3.78u
+XMPA2 PA1 PA1 AVDD AVDD sg13_hv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+XMPA1 VBPAB VBPAB PA1 PA1 sg13_hv_pmos w=16u l=1u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
+
+* output, about 5 uA: gm about 100 uS each near weak inversion (>= 40 uS); NMOS 4u/2u keeps
+* GN near 0.75 V, above the summing mirror's output compliance
+XMPO  OUT GP AVDD AVDD sg13_hv_pmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+XMNO  OUT GN AVSS AVSS sg13_hv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+
+* Miller: 12 pF each to both output gates, GBW = gm / (2 pi 24 pF), about 130 kHz; the
+* nulling resistors (20 kOhm, above 1/gm of the output) move the zero into the left half
+XCC1  OUT CZ1 cap_cmim w=89u l=90u
+XRZ1  CZ1 GP AVSS rppd w=1u l=77u
+XCC2  OUT CZ2 cap_cmim w=89u l=90u
+XRZ2  CZ2 GN AVSS rppd w=1u l=77u
+
+* ---------------------------------------------------------------------------------------------
+* power-down (ENH low): sources and references off, outputs off, four cascode drains (SA, SB)
+* to AVSS; the direct cascodes' gate joins T, so each folding node stays within a VT of T;
+* lower-pair bases, level-shifter sources, TL, ES to AVSS
+XDP1  VBP ENH AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDP2  VBQ ENH AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDP3  VBPC ENH AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDP4  VCAP ENH AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDP5  VCLG ENH AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDP6  VBPAB ENH AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDP7  GP ENH AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDP8  RLY ENH AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDN1  GN ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDN2  SB ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDN3  VBNC ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDN4  VBNAB ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDN5  VGL ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDN6  BLP ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDN7  BLN ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDN8  XLP ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDN9  XLN ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDN10 TL ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDN11 ES ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDN12 RLN ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* VGD to T through a transmission gate (T can sit anywhere from 0 V to AVDD)
+XDN13 VGD ENHB T AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDP9  VGD ENH T AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* QS's collector to AVSS: with QS and its cascode both off it has no other DC path
+XDN15 CS ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* T joined to the inverting base, which sits at INP in power-down: the direct pair's emitters
+* cannot float away from its bases (reverse VBE), and no DC path reaches the input pins
+XDN14 T ENHB INB AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDP10 T ENH INB AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+.ends lb_opamp
