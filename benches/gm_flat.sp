@@ -1,8 +1,14 @@
 Lilbeat op-amp input transconductance over common mode
-* Rows gm_flat and vce_cm. One op-amp with its own bias blocks; a slow servo holds OUT at
-* AVDD/2 while the common mode sweeps 0 V to AVDD, and the open-loop gain at 10 kHz (above the
-* dominant pole, gm / (2 pi f Cc)) stands for the input transconductance, follower gain included.
-* The post script gives the spread and the largest VCE and reverse VBE of every npn13G2.
+* Rows gm_flat and vce_cm. One op-amp with its own bias blocks in a non-inverting gain of 5
+* whose far end tracks the common mode, so both inputs sit at CM while OUT stays at AVDD/2 as
+* CM sweeps 0 V to AVDD. The loop gain at 10 kHz (above the dominant pole) from a voltage
+* injection at the output, times the 1/beta of 5, is |A(10 kHz)| = gm / (2 pi f Cc): it stands
+* for the input transconductance, follower gain included. A fresh operating point fails above
+* about 1 V of CM (see the design notes), so the loop gain comes from one transient in which CM
+* ramps slowly from 0 V to AVDD under a 20 mV, 10 kHz injection; the post script fits it in 34
+* windows of 0.2 ms. A DC sweep (which converges point to point) gives the junctions and the
+* offset. The post script gives the spread, the offset against CM, and the largest VCE and
+* reverse VBE of every npn13G2.
 
 * supplies and enables
 VAVDD avdd 0 {vdd}
@@ -17,59 +23,35 @@ XMD2 ib2 ib2 0 0 sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMD3 ib3 ib3 0 0 sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * device under test
-XDUT inp inn out avdd 0 ib1 vsw vcq enh enhb lb_opamp
+VCM cm 0 dc 0 pwl(0 0 0.5m 0 14.1m {vdd})
+XDUT cm inn aout avdd 0 ib1 vsw vcq enh enhb lb_opamp
 
-* common mode, test signal on INP
-VCM cm 0 {vdd/2}
-VIN inp cm dc 0 ac 1
-
-* servo: INN = CM + (OUT - MID) at DC, INN = CM above a few uHz
-ESERVO sv cm out mid 1
-RSERVO sv inn 10k
-CSERVO inn cm 1
+* feedback: OUT -400k- INN -100k- SRC, SRC = CM - (MID - CM) / 4 puts INN at CM and OUT at MID
+VINJ out aout dc 0 sin(0 20m 10k 0.3m)
+RF out inn 400k
+RG inn src 100k
+ESRC src mid cm mid 1.25
 
 * load as seen by an input op-amp
-RLOAD out mid 100k
-CLOAD out 0 2p
+RLOAD aout mid 100k
+CLOAD aout 0 2p
 
 .control
 set num_threads=1
-* Newton first: the servo's 1 F holds OUT only in a DC solution. Where Newton fails, a 200 us
-* transient stands in and the post script rejects any point where the servo lost OUT.
-optran 1 1 1 0.1u 200u 0
 set wr_singlescale
 set wr_vecnames
+* Newton first (the loop has a gain of 5, and CM starts at 0 V, where it converges); a
+* settled 200 us transient in steps of at most 0.1 us stands in where it fails.
+optran 1 1 1 0.1u 200u 0
 op
 let vmax = v(avdd)
 
-* junction voltages over the whole sweep
+* junctions and offset over the whole sweep
 dc vcm 0 $&vmax 0.02
 write gm_flat_dc.raw
 
-* gain at 10 kHz at 34 common-mode points
-setplot const
-let vmax = op1.vmax
-let n = 34
-let cmv = vector(n)
-let gmv = vector(n)
-let outv = vector(n)
-let i = 0
-while i < n
-  let x = vmax * i / (n - 1)
-  alter vcm dc = $&x
-  op
-  let const.cmv[const.i] = v(inp)
-  let const.outv[const.i] = v(out) - v(mid)
-  ac lin 1 10k 10k
-  let const.gmv[const.i] = mag(v(out))
-  setplot const
-  let i = i + 1
-end
-setplot new
-let cm = const.cmv
-let a10k = const.gmv
-let out_err = const.outv
-setscale cm
-wrdata gm_flat.dat a10k out_err
+* loop gain at 10 kHz while CM ramps
+tran 2u 14.6m 0 2u
+wrdata gm_flat_tran.dat v(cm) v(aout) v(out)
 .endc
 .end

@@ -133,3 +133,22 @@ def test_flicker_power_bad_input_fails():
         measure.flicker_power(freq, np.ones_like(freq), 200, 300)
     with pytest.raises(MeasureError):
         measure.flicker_power(freq[::-1], np.ones_like(freq), 0.5, 150)
+
+
+def test_windowed_ratio_follows_a_changing_gain():
+    t = np.linspace(0, 4e-3, 40001)
+    x = 1e-3 * np.sin(2 * np.pi * 10e3 * t)
+    gain = np.where(t < 2e-3, 2.0, 4.0)
+    y = 1.65 + gain * 1e-3 * np.sin(2 * np.pi * 10e3 * t + np.pi)
+    ratio = measure.windowed_ratio(t, x, y, 10e3, [1e-3, 3e-3], 4e-4)
+    assert ratio[0] == pytest.approx(-2.0, rel=1e-3)
+    assert ratio[1] == pytest.approx(-4.0, rel=1e-3)
+
+
+def test_windowed_ratio_window_outside_or_silent_fails():
+    t = np.linspace(0, 4e-3, 4001)
+    x = np.sin(2 * np.pi * 10e3 * t)
+    with pytest.raises(MeasureError):
+        measure.windowed_ratio(t, x, x, 10e3, [3.9e-3], 4e-4)
+    with pytest.raises(MeasureError):
+        measure.windowed_ratio(t, np.zeros_like(t), x, 10e3, [2e-3], 4e-4)

@@ -187,3 +187,24 @@ def flicker_power(freq, density_sq, f_low, f_high):
     (white, flicker), *_ = np.linalg.lstsq(basis * scale[:, None], density_sq[keep] * scale,
                                            rcond=None)
     return float(max(flicker, 0.0) * np.log(f_high / f_low))
+
+
+def windowed_ratio(t, x, y, freq, centers, width):
+    """Complex ratio Y/X of the freq components of y and x in windows of the given width.
+
+    Each window is centred on one of centers and must lie inside the record; a window whose x
+    has no component at freq fails.
+    """
+    t, x, y = _arrays(t, x, y)
+    ratios = []
+    for centre in centers:
+        start, stop = centre - width / 2, centre + width / 2
+        if start < t[0] or stop > t[-1]:
+            raise MeasureError(f"window {start} to {stop} outside the record")
+        keep = (t >= start) & (t <= stop)
+        x_amp, _ = sine_fit(t[keep], x[keep], freq)
+        y_amp, _ = sine_fit(t[keep], y[keep], freq)
+        if abs(x_amp) < 1e-15:
+            raise MeasureError(f"no component at {freq} Hz in the window at {centre}")
+        ratios.append(y_amp / x_amp)
+    return np.array(ratios)
