@@ -9,7 +9,7 @@
 * hot) and VSW + 0.1 + VLS <= AVDD - 0.3 V (VSG <= 0.86 V at slow, cold): no PMOS meets both,
 * so the relay is used and TL only needs the headroom of its own sink.
 * Folded cascode into a degenerated wide-swing NMOS mirror, class-AB common-source output,
-* Miller compensation to both output gates. About 20 uA at tt.
+* Miller compensation to both output gates. About 22 uA at tt.
 .subckt lb_opamp INP INN OUT AVDD AVSS IB VSW VCQ ENH ENHB
 * Every npn13G2 has selft=0: the model's self-heating limiter returns NaN for a device at zero
 * current, which stops the operating point of the whole amplifier. At 2 uA or less a device the
@@ -20,9 +20,11 @@
 * to 0.15 V at the tail), NMOS sinks mirrored from it
 XMB1  IB IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMB2  IB IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-* tail sink IT = 1 uA on T, two units like the diode
+* tail sink IT = 1.5 uA on T, three units like the diode: gm = 29 uS a side, which divides
+* every MOS current source's noise; 1 uA left the amplifier at 2.0 uVrms at tt
 XMT1  T IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMT2  T IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMT3  T IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * keeper on TL, about 20 nA: W/L 1/50 of the two-unit diode
 XMKP  TL IB AVSS AVSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
 * 1 uA into the degenerated PMOS reference VBP
@@ -101,16 +103,17 @@ XQCL  CL1 CL1 CL2 AVSS npn13G2 Nx=1 selft=0
 XMCL  VCLG VCLG CL2 CL2 sg13_hv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * ---------------------------------------------------------------------------------------------
-* folding sources, 1.5 uA: 24u/32u (density of the reference, area for 1/f) with 170 kOhm rppd,
+* folding sources, 2 uA (IT plus margin): 32u/32u (density of the reference, area for 1/f) with
+* 128 kOhm rppd,
 * IR = 0.255 V
-XMFDA FDA VBP SFDA AVDD sg13_hv_pmos w=24u l=32u ng=1 as=6.96p ad=6.96p ps=48.58u pd=48.58u
-XRFDA AVDD SFDA AVSS rppd w=3u l=1965u
-XMFDB FDB VBP SFDB AVDD sg13_hv_pmos w=24u l=32u ng=1 as=6.96p ad=6.96p ps=48.58u pd=48.58u
-XRFDB AVDD SFDB AVSS rppd w=3u l=1965u
-XMFLA FLA VBP SFLA AVDD sg13_hv_pmos w=24u l=32u ng=1 as=6.96p ad=6.96p ps=48.58u pd=48.58u
-XRFLA AVDD SFLA AVSS rppd w=3u l=1965u
-XMFLB FLB VBP SFLB AVDD sg13_hv_pmos w=24u l=32u ng=1 as=6.96p ad=6.96p ps=48.58u pd=48.58u
-XRFLB AVDD SFLB AVSS rppd w=3u l=1965u
+XMFDA FDA VBP SFDA AVDD sg13_hv_pmos w=32u l=32u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u
+XRFDA AVDD SFDA AVSS rppd w=3u l=1474u
+XMFDB FDB VBP SFDB AVDD sg13_hv_pmos w=32u l=32u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u
+XRFDB AVDD SFDB AVSS rppd w=3u l=1474u
+XMFLA FLA VBP SFLA AVDD sg13_hv_pmos w=32u l=32u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u
+XRFLA AVDD SFLA AVSS rppd w=3u l=1474u
+XMFLB FLB VBP SFLB AVDD sg13_hv_pmos w=32u l=32u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u
+XRFLB AVDD SFLB AVSS rppd w=3u l=1474u
 
 * folding cascodes, bulk on source; 96u/4u: low VSG at 1 to 1.5 uA, so a collector sits
 * VSGF + VSGC above its emitters below the cap; l = 4 um and the area keep their own 1/f
@@ -178,12 +181,13 @@ XMPA1 VBPAB VBPAB PA1 PA1 sg13_hv_pmos w=16u l=1u ng=1 as=4.64p ad=4.64p ps=32.5
 XMPO  OUT GP AVDD AVDD sg13_hv_pmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.58u
 XMNO  OUT GN AVSS AVSS sg13_hv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
-* Miller: 12 pF each to both output gates, GBW = gm / (2 pi 24 pF), about 130 kHz; the
-* nulling resistors (20 kOhm, above 1/gm of the output) move the zero into the left half
-XCC1  OUT CZ1 cap_cmim w=89u l=90u
-XRZ1  CZ1 GP AVSS rppd w=1u l=77u
-XCC2  OUT CZ2 cap_cmim w=89u l=90u
-XRZ2  CZ2 GN AVSS rppd w=1u l=77u
+* Miller: 18 pF each to both output gates, GBW = gm / (2 pi 36 pF), about 110 kHz as a
+* follower; the nulling resistors (31 kOhm, above 1/gm of the output) move the zero into the
+* left half
+XCC1  OUT CZ1 cap_cmim w=110u l=110u
+XRZ1  CZ1 GP AVSS rppd w=1u l=120u
+XCC2  OUT CZ2 cap_cmim w=110u l=110u
+XRZ2  CZ2 GN AVSS rppd w=1u l=120u
 
 * ---------------------------------------------------------------------------------------------
 * power-down (ENH low): sources and references off, outputs off, four cascode drains (SA, SB)
