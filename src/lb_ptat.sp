@@ -74,10 +74,6 @@ XCK KICK AVSS cap_cmim w=8u l=8u
 * power-down
 XMDP VP ENH AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
 XMDC VC ENH AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
-* core emitters to AVSS: with the core off they have no other DC path, and at the slow corner
-* the powered-down operating point failed on Q1A
-XMDE1 E1 ENHB AVSS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
-XMDE2 E2 ENHB AVSS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
 XMDN VN ENHB AVSS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
 * output pull-downs, l = 4 um to keep their leakage out of the output currents when awake
 XMDO1 IO1 ENHB AVSS AVSS sg13_hv_nmos w=0.5u l=4u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u

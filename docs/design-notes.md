@@ -35,6 +35,47 @@ by only about 2. Gate area does the rest: the folding sources and their referenc
 cascodes 96u/4u. One op-amp now has 1.41 uVrms. The summing mirror cannot grow further: at
 72u/48u its gate capacitance took the follower's phase margin from 61 to 54 degrees.
 
+### Noise: attempts on the integrated-noise row
+The row is 2.0 uVrms over 0.5 to 150 Hz at every corner. Each attempt below was run with the
+noise bench of `signoff/lilbeat.toml`.
+
+| attempt | change | tt | slow | fast |
+|---|---|---|---|---|
+| 1 | first cut, 2u/4u to 6u/4u MOS current sources | 17.2 | not run | not run |
+| 2 | gate areas of the sources and mirror raised (above) | 1.98 | 2.03 | 2.80 |
+| 3 | tail current 1.5 uA, folding sources 2 uA, Miller caps 18 pF | NOISE_TT | NOISE_SLOW | NOISE_FAST |
+
+All figures are in uVrms. The third attempt raised gm of each pair by half, so the noise of every
+MOS source divides by 1.5 once referred to the input. It costs about 1.8 uA an op-amp. The
+18 pF Miller caps and a 31 kOhm nulling resistor keep the unity-gain frequency near 110 kHz
+and the follower's margin at 64 degrees.
+
+### Gain at the fast corner
+At fast (3.6 V, 85 C) the signed gain at 10 Hz is 4.77 to 4.80, below the 4.9 limit, while the
+loop gains of the stability bench at 10 Hz are above 60 dB. In the amplifier, A1's own input
+error is 14 mV for 2.4 V at its output, so its open-loop gain under the gain network's load is
+only about 45 dB there. Lowering the summing mirror's cascode bias and lengthening the NMOS
+output device were tried and did not move it. The cause is not found yet. The planted fault is
+aimed at the typical-corner gain row, which holds, until this is mended.
+
+### Transconductance dip through the handover at the slow corner
+At slow (3.0 V, -20 C) |A(10 kHz)| falls from 8.8 to 4.2 at a common mode of 0.9 V, so the
+spread is 119 % against 25 %. The dip lies where QS takes the tail current from the direct pair.
+The cause is not found yet.
+
+### VCE of the direct pair at the slow corner
+With its collector at VSGF + VSGC above the emitters, the direct pair sees 1.47 V of VCE at
+CM = 0 V at slow, above the 1.3 V limit (1.27 V at tt). An NMOS follower that takes one VGS
+back out of the cascode gate would fix both ends. It is not built yet.
+
+### PTAT generator and op-amp in power-down at the slow corner
+Powered down at -20 C, the operating point of the whole amplifier ended in NaN, reported at the
+PTAT's Q1A. Nodes held only by leakage of a few femtoamperes (the op-amps' cascode and class-AB
+source nodes among them) left the matrix singular. The sign-off's SPICE options now add 1 TOhm
+from every node to ground (rshunt), which adds at most a few nanoamperes to the power-down
+current. Pull-downs on the PTAT core emitters were tried as well and made it worse: the first
+time point of the wake-up transient then failed at Q1A at tt, so they were taken out.
+
 ### Op-amp: emitters and collectors floating in power-down
 In power-down, with both bases of the direct pair joined to INP, its emitter node T had no DC
 path, and the operating point left it 1.6 V above the bases at INP = 0 V (reverse VBE above the
@@ -71,6 +112,13 @@ The bridge now has one threshold at DVDD/2.
 `setplot noise2` after each `noise` command picked the plot of the first run, because each run
 makes new plots (noise4, noise6, ...). Every common mode printed the mid-supply figure. The bench
 now reads the plot that the run leaves current.
+
+### A fresh operating point fails in the gm_flat bench above about 1 V of common mode
+With the op-amp in a gain of 5, Newton converged at low common mode but failed at most points
+above 1 V, and the transient fallback failed outright near AVDD. A DC sweep, which starts each
+point from the last, converges over the whole range. The bench now takes the loop gain from one
+transient in which CM ramps from 0 V to AVDD in 13.6 ms under a 10 kHz injection, fitted in 34
+windows, and takes the junctions and the offset from the DC sweep.
 
 ### Follower outputs floating in the start-up bench
 The three op-amps of the start-up bench were unloaded followers, so their outputs had no DC path
