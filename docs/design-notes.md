@@ -43,7 +43,7 @@ noise bench of `signoff/lilbeat.toml`.
 |---|---|---|---|---|
 | 1 | first cut, 2u/4u to 6u/4u MOS current sources | 17.2 | not run | not run |
 | 2 | gate areas of the sources and mirror raised (above) | 1.98 | 2.03 | 2.80 |
-| 3 | tail current 1.5 uA, folding sources 2 uA, Miller caps 18 pF | NOISE_TT | NOISE_SLOW | NOISE_FAST |
+| 3 | tail current 1.5 uA, folding sources 2 uA, Miller caps 18 pF | 1.65 | 1.67 | no operating point |
 
 All figures are in uVrms. The third attempt raised gm of each pair by half, so the noise of every
 MOS source divides by 1.5 once referred to the input. It costs about 1.8 uA an op-amp. The
