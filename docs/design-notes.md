@@ -101,6 +101,14 @@ The model's self-heating limiter returned NaN for devices at zero current, in po
 at the start of the operating-point transient, and stopped the run. Every npn13G2 has
 `selft=0`. At 2 uA or less a device, the self-heating left out is below 0.1 K.
 
+### Operating points that still fail
+With rshunt at 1 TOhm, the operating point still fails in some runs: the noise and gain benches
+at fast, the power-down bench at tt and at 85 C, and 2 of the 30 CMRR samples. ngspice names the
+PTAT's Q1A each time. The outcome swings with numerical settings alone. On the same four decks,
+rshunt of 0.1, 1 and 10 TOhm or none each rescued some decks and broke others, and `selft=1e-3`
+in place of `selft=0` broke all of them. This points at the powered-down PTAT core, whose nodes
+all sit at 0 V with no current. It stays open, and the rows it hides are in the pending list.
+
 ## Benches
 
 ### The sequencer ran at twice the clock rate in ngspice
