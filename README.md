@@ -40,22 +40,22 @@ netlists with estimated wire loads, no layout yet). The corners are tt (3.3 V, 2
 3.0 V, -20 C) and fast (ff, 3.6 V, 85 C). Rows that are not met are listed in `signoff/pending`
 with their reasons, and the sign-off's verdict is SIGNOFF OPEN, not SIGNOFF PASS.
 
-| figure | limit | value | worst corner | run | status |
-|---|---|---|---|---|---|
-| gain from a 10 Hz transient | 4.95 to 5.05 | 4.997 | tt (only) | lilbeat, ia_tran | met |
-| gain at 10 Hz | 4.9 to 5.1 | 4.998 at tt and slow | fast: no operating point (4.796 in an earlier run) | lilbeat, ia_ac | not met |
-| input noise, 0.5 to 150 Hz | 2.0 uVrms | 1.645 (tt), 1.669 (slow) | fast: no operating point (2.80 in an earlier run) | lilbeat, noise | not met |
-| gm spread over CM 0 V to AVDD | 25 % | 17.7 (tt), 24.0 (fast) | 119.5 (slow) | lilbeat, gm_flat | not met |
-| largest VCE over the CM sweep | 1.3 V | 1.289 (tt) | 1.483 (slow) | lilbeat, gm_flat | not met |
-| phase margin, A1 and A2 (lowest loop) | 55 deg | 74.4 (tt) | 72.7 (slow) | lilbeat, stability | met |
-| phase margin, A3 | 55 deg | 79.0 (tt) | 77.6 (fast) | lilbeat, stability | met |
-| CMRR at 50 Hz, worst of 30 samples | 66 dB | 63.2 (28 samples) | tt (only) | lilbeat, cmrr | not met |
-| VALID after EN | 1 ms | 0.795 | all corners | lilbeat, wake | met |
-| OUT settling at VALID | 5 mV | 0.0 | all corners | lilbeat, wake | met |
-| largest VCE over power-down and wake-up | 1.3 V | 1.295 (tt) | 1.496 (slow) | lilbeat, wake | not met |
-| PTAT start-up | 200 us | 1.37 (tt) | 1.58 (slow) | lilbeat, startup | met |
-| supply current, awake | 90 uA | 74.2 | tt (only) | lilbeat, supply | met |
-| power-down current at 85 C | 200 nA | 2.9 to 6.2 where measured | tt, fast: no operating point | lilbeat, powerdown | not measured at every corner |
+| figure | limit | value | worst corner | run | view | status |
+|---|---|---|---|---|---|---|
+| gain from a 10 Hz transient | 4.95 to 5.05 | 4.997 | tt (only) | `signoff/lilbeat.toml`, bench ia_tran | schematic | met |
+| gain at 10 Hz | 4.9 to 5.1 | 4.998 at tt and slow | fast: no operating point (4.796 in an earlier run) | `signoff/lilbeat.toml`, bench ia_ac | schematic | not met |
+| input noise, 0.5 to 150 Hz | 2.0 uVrms | 1.645 (tt), 1.669 (slow) | fast: no operating point (2.80 in an earlier run) | `signoff/lilbeat.toml`, bench noise | schematic | not met |
+| gm spread over CM 0 V to AVDD | 25 % | 17.7 (tt), 24.0 (fast) | 119.5 (slow) | `signoff/lilbeat.toml`, bench gm_flat | schematic | not met |
+| largest VCE over the CM sweep | 1.3 V | 1.289 (tt) | 1.483 (slow) | `signoff/lilbeat.toml`, bench gm_flat | schematic | not met |
+| phase margin, A1 and A2 (lowest loop) | 55 deg | 74.4 (tt) | 72.7 (slow) | `signoff/lilbeat.toml`, bench stability | schematic | met |
+| phase margin, A3 | 55 deg | 79.0 (tt) | 77.6 (fast) | `signoff/lilbeat.toml`, bench stability | schematic | met |
+| CMRR at 50 Hz, worst of 30 samples | 66 dB | 63.2 (28 samples) | tt (only) | `signoff/lilbeat.toml`, bench cmrr | schematic | not met |
+| VALID after EN | 1 ms | 0.795 | all corners | `signoff/lilbeat.toml`, bench wake | schematic | met |
+| OUT settling at VALID | 5 mV | 0.0 | all corners | `signoff/lilbeat.toml`, bench wake | schematic | met |
+| largest VCE over power-down and wake-up | 1.3 V | 1.295 (tt) | 1.496 (slow) | `signoff/lilbeat.toml`, bench wake | schematic | not met |
+| PTAT start-up | 200 us | 1.37 (tt) | 1.58 (slow) | `signoff/lilbeat.toml`, bench startup | schematic | met |
+| supply current, awake | 90 uA | 74.2 | tt (only) | `signoff/lilbeat.toml`, bench supply | schematic | met |
+| power-down current at 85 C | 200 nA | 2.9 to 6.2 where measured | tt, fast: no operating point | `signoff/lilbeat.toml`, bench powerdown | schematic | not measured at every corner |
 
 The figures here were read from `build/signoff/lilbeat/spec/table.md` of one run; `make signoff`
 writes the current ones there. "Earlier run" means a run of the same configuration with the
