@@ -23,11 +23,18 @@ XMT3  T IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4
 * "timestep too small" at fast and slow.
 XMKP  ES IB AVSS AVSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
 * 1 uA into the degenerated PMOS reference VBP
-XMBP1 VBP IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMBP2 VBP IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMBP1 NBP IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMBP2 NBP IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * 1 uA into the direct folding sources' reference VBD
-XMBD1 VBD IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMBD2 VBD IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMBD1 NBD IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMBD2 NBD IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* wake order: the two folding references draw their current through cascodes on the summing
+* mirror's cascode gate VBNC, so no folding source turns on before the mirror below it can sink
+* (design review R2: a folding node with no sink floats to AVDD). 8u/2u at 1 uA is the density of
+* the VBNC replica XMNCD, so NBP and NBD sit on the replica's 0.5 V drop, where the 2u/8u sinks
+* are well in saturation.
+XMBPC VBP VBNC NBP AVSS sg13_hv_nmos w=8u l=2u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMBDC VBD VBNC NBD AVSS sg13_hv_nmos w=8u l=2u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 * 0.5 uA into the plain PMOS reference VBQ (followers and bias stacks, noise not critical)
 XMBQ  VBQ IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * 0.5 uA sinks of the replica stacks (VCAP, VCLG, VBPC, VBA) and 1 uA of the VBPAB stack

@@ -54,6 +54,36 @@ def test_crossing_edges():
         measure.crossing(t, y, 0.5, "up")
 
 
+def test_move_time_rising_and_falling_exponentials():
+    t = np.linspace(0, 100e-6, 20001)
+    tau_mirror, tau_fold = 2e-6, 10e-6
+    # a gate rising to 1.1 V and a PMOS reference falling from 3.3 V to 2.4 V, both from 10 us
+    rise = np.where(t < 10e-6, 0.0, 1.1 * (1 - np.exp(-(t - 10e-6) / tau_mirror)))
+    fall = np.where(t < 10e-6, 3.3, 2.4 + 0.9 * np.exp(-(t - 10e-6) / tau_fold))
+    assert measure.move_time(t, rise, 0.9, 10e-6, 100e-6) == pytest.approx(
+        10e-6 + tau_mirror * np.log(10), rel=1e-3)
+    assert measure.move_time(t, fall, 0.1, 10e-6, 100e-6) == pytest.approx(
+        10e-6 + tau_fold * np.log(1 / 0.9), rel=1e-3)
+    # the later of the two, in both orders
+    assert measure.move_time(t, fall, 0.9, 10e-6, 100e-6) > measure.move_time(
+        t, rise, 0.9, 10e-6, 100e-6)
+
+
+def test_move_time_rejects_no_move_and_bad_window():
+    t = np.linspace(0, 1.0, 101)
+    flat = np.full_like(t, 1.2)
+    with pytest.raises(MeasureError):
+        measure.move_time(t, flat, 0.5, 0.1, 0.9)
+    ramp = t.copy()
+    with pytest.raises(MeasureError):
+        measure.move_time(t, ramp, 0.5, 0.5, 1.5)
+    with pytest.raises(MeasureError):
+        measure.move_time(t, ramp, 1.5, 0.1, 0.9)
+    ramp[50] = np.nan
+    with pytest.raises(MeasureError):
+        measure.move_time(t, ramp, 0.5, 0.1, 0.9)
+
+
 def test_settle_time_known_exponential():
     t = np.linspace(0, 1e-3, 100001)
     tau = 50e-6

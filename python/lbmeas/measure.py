@@ -64,6 +64,23 @@ def crossing(t, y, level, edge="rise", after=None):
     raise MeasureError(f"no {edge} through {level} after {after}")
 
 
+def move_time(t, y, fraction, start, stop):
+    """First time after start at which y has covered a fraction of its move from start to stop.
+
+    The move is y(stop) - y(start), rising or falling; y must move by at least 1 mV.
+    """
+    t, y = _arrays(t, y)
+    if not 0 < fraction < 1:
+        raise MeasureError("fraction must lie between 0 and 1")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start} to {stop} outside the record {t[0]} to {t[-1]}")
+    first, last = np.interp(start, t, y), np.interp(stop, t, y)
+    if abs(last - first) < 1e-3:
+        raise MeasureError(f"the signal moves by {last - first:.3g} V only: no move to time")
+    level = first + fraction * (last - first)
+    return crossing(t, y, level, "rise" if last > first else "fall", after=start)
+
+
 def value_at(t, y, when):
     """Linear interpolation of y at time when, which must lie inside the record."""
     t, y = _arrays(t, y)
