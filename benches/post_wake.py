@@ -51,18 +51,19 @@ def main():
     print(f"{len(devices)} npn13G2: largest VCE at {vce_device}, reverse VBE at {reverse_device}")
 
     # wake order (design review R2): each op-amp's summing mirror cascode gate VBNC reaches 90 %
-    # of its move before either folding-source reference (VBD, VBP) has made 10 % of its fall
+    # of its final value before any folding source carries 10 % of its current (I R across its
+    # degeneration rppd, from AVDD to SFDA, SFDB, SFLA or SFLB)
     leads = []
     for opamp, enable in (("xa1", "enh"), ("xa2", "enh"), ("xa3", "relh")):
         node = lambda name: np.real(plot[f"xcore.{opamp}.{name}"])
         start = measure.crossing(time, np.real(plot[f"xcore.{enable}"]),
                                  float(np.real(plot["avdd"][-1])) / 2, "rise", after=t_en)
         t_mirror = measure.move_time(time, node("vbnc"), 0.9, start, time[-1])
-        t_fold = min(measure.move_time(time, node(ref), 0.1, start, time[-1])
-                     for ref in ("vbd", "vbp"))
+        t_fold = min(measure.move_time(time, node(source), 0.1, start, time[-1])
+                     for source in ("sfda", "sfdb", "sfla", "sflb"))
         leads.append(t_fold - t_mirror)
         print(f"{opamp.upper()}: VBNC at 90 % {1e6 * (t_mirror - start):.2f} us after its "
-              f"enable, folding references at 10 % {1e6 * (t_fold - start):.2f} us")
+              f"enable, first folding source at 10 % of its current {1e6 * (t_fold - start):.2f} us")
 
     print(f"t_valid_ms = {1e3 * (t_valid - t_en):.5f}")
     print(f"settle_err_mv = {1e3 * abs(at_valid - final):.4f}")

@@ -27,8 +27,8 @@ Review of the architecture plan
    * - R2
      - folding nodes float up in power-down and early wake-up
      - high
-     - hv switches pull the cascode drains (the summing nodes) to AVSS in power-down; the wake order (summing mirror biased before the folding sources) is not built yet, and the vce_wake row stands in for it
-     - row vce_wake (``wake.vce_max_v``); ``powerdown.vce_mid_v`` printed at mid-supply CM (1.8 V at fast); project row vce_powerdown
+     - hv switches pull the cascode drains (the summing nodes) to AVSS in power-down; on wake the folding references draw their current through cascodes on the mirror's cascode gate VBNC, and a gate cap on VBP keeps the lower pair's sources behind it
+     - row vce_wake (``wake.vce_max_v``); project row wake_order (``wake.mirror_lead_us``, VBNC at 90 % before any folding source at 10 % of its current, for A1, A2 and A3); ``powerdown.vce_mid_v`` printed at mid-supply CM (1.8 V at fast); project row vce_powerdown
    * - R3
      - direct pair's cascodes cut off at CM near AVDD
      - high

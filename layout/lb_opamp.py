@@ -28,8 +28,8 @@ ROWS = [
                  "DN21", "DN22", "SNW", "SNQ", "TGN2", "TGN1"]),
     ("nbias", ["MGX4", "MRN1", "MRN2", "MBD1", "MT1", "MBP1", "MSC", "MSL", "MSB", "MB1", "MT2",
                "MB2", "MSPC", "MBQ", "MSA1", "MT3", "MSA2", "MBP2", "MBD2", "MGY4"]),
-    ("nmisc", ["MKP", "MES", "MQC", "MBPC", "MNCD", "MBDC", "MNA1", "MNA2", "MFN", "MMC1",
-               "MMC2", "MNO"]),
+    ("nmisc", ["MKP", "MES", "MQC", "MBPC", "MNCD", "MBDC", "MNA1", "MNA2", "MFN",
+               "MMC1", "MMC2", "MNO"]),
     ("mirror0", ["MM1", "MM2", "MM2", "MM1"]),
     ("mirror1", ["MM2", "MM1", "MM1", "MM2"]),
     ("quad0", ["dummy"] * 4 + [6] + ["dummy"] * 4),
@@ -37,7 +37,7 @@ ROWS = [
     ("quad2", ["dummy", "QD2B", "QD1B", "dummy", 6, "dummy", "QL2B", "QL1B", "dummy"]),
     ("quad3", ["dummy"] * 4 + [6] + ["dummy"] * 4),
     ("pfloat", ["MLS1", "MLC1", "MLS2", "MLC2", "MHC1", "MHC2", "MCL", "MFP", "MPA1", "MCP1",
-                "MCP2"]),
+                "MCP2", "MCB"]),
     ("pshift", ["MGX1", "MGX2", "MGX3", "MGY1", "MGY2", "MGY3", "MGD1", "MGD2", "MGL1",
                 "MGL2"]),
     ("pbias", ["MPQ", "MRP1", "MRP2", "MFS1", "MFS2", "MGD", "MGL", "MGX", "MGY", "MHP", "MNC",
@@ -57,7 +57,7 @@ ROWS = [
 FINGERS = {"MCDA": 6, "MCDB": 6, "MCLA": 6, "MCLB": 6, "MGD1": 4, "MGD2": 2, "MGL1": 4,
            "MGL2": 2, "MCP2": 2, "MPA1": 2, "MAB1": 3, "MAB2": 3, "MAR": 3,
            "MAC1": 4, "MAC2": 4, "MPR2": 2, "MMC1": 2, "MMC2": 2, "TGP1": 2, "TGN1": 2,
-           "MQC": 2, "MFDA": 4, "MFDB": 4, "MPD": 8}
+           "MQC": 2, "MCB": 3, "MFDA": 4, "MFDB": 4, "MPD": 8}
 
 # Miller caps from the bottom right, each block a 2 x 2 grid with joined plates
 CAPS = [["CC2A", "CC2B", "CC2C", "CC2D"], ["CC1A", "CC1B", "CC1C", "CC1D"]]

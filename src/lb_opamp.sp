@@ -51,6 +51,10 @@ XMSA2 VBPAB IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u 
 * 1.4 uVrms for the op-amp alone at tt, 0.5 to 150 Hz, against 12 uVrms at 2u/4u)
 XMPB  VBP VBP SPB AVDD sg13_hv_pmos w=16u l=32u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
 XRPB  AVDD SPB AVSS rppd w=3u l=144.24u b=19
+* The cascode opens at about half of VBNC, and at fast the lower pair's sources, whose reference
+* has a tenth of the direct one's gate area, reached a tenth of their current before VBNC reached
+* 90 %. A gate cap on VBP slows them past it.
+XMCB  AVDD VBP AVDD AVDD sg13_hv_pmos w=48u l=48u ng=1 as=13.92p ad=13.92p ps=96.58u pd=96.58u   ; about 11 pF
 * plain PMOS reference, 0.5 uA in a 2u/8u unit
 XMPQ  VBQ VBQ AVDD AVDD sg13_hv_pmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 

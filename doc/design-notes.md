@@ -144,6 +144,26 @@ power-down operating point, as they did before this change: the extracted npn13G
 selft=0. With selft=0 put back into the extracted netlist by hand they give a gain of 5.0001 and
 1.55 uVrms.
 
+### Op-amp: folding sources on before the summing mirror on wake
+Design review R2 asks that each op-amp bias its summing mirror before its folding sources, since
+a folding source with no sink below it lifts its folding node towards AVDD. The wake bench now
+times it: from each op-amp's enable, VBNC (the mirror's cascode gate) reaching 90 % of its final
+value against the first folding source reaching 10 % of its current (I R across its
+degeneration rppd). Before any change the lower pair's sources got there 1.42 us before VBNC at
+tt, because VBNC is charged by 0.5 uA while VBP, with a tenth of VBD's gate area, falls fast.
+
+| attempt | lead at tt | slow | fast |
+|---|---|---|---|
+| none (VBD and VBP sinks straight from IB) | -1.42 us | | |
+| both references' sinks through cascodes on VBNC | +0.61 us | +1.81 us | -0.23 us |
+| the cascodes' gate on VBNC through 2 MOhm and 20u/20u of gate | | | VBNC itself at 90 % after 12.5 us: the RC drew all of VBNC's 0.5 uA, withdrawn |
+| cascodes on VBNC and 48u/48u of PMOS gate on VBP | +4.54 us | +7.02 us | +2.71 us |
+
+The cascodes open at about half of VBNC, so on their own they only order the turn-on while the
+folding gates slew; the gate cap on VBP keeps the lower pair's sources behind at fast too. The
+largest VCE over the wake-up did not move (1.09, 1.12 and 1.07 V). The lead is the project row
+wake_order.
+
 ### Shared bias of an op-amp that is off
 A3 is off through the bias phase while VSW and VCQ are live. Its power-down switches then drew
 228 to 258 uA through QS's cascode and emitter switch, and pulled P3 to about 0.3 V (design
@@ -360,10 +380,10 @@ before the op-amp's redesign was merged, and those two blocks have not changed s
 
 | block and bench | ss, -20 C, 3.6 V | ff, 85 C, 3.0 V | tt, wcs passives | tt, bcs passives |
 |---|---|---|---|---|
-| PTAT, startup (t_start_us, row 200 us) | 1.64 | transient stopped at the enable edge (PSP103 NaN); 0.73 with 5 ns steps | 1.49 | 1.22 |
+| PTAT, startup (t_start_us, row 200 us) | 1.64 | transient stopped at the enable edge (PSP103 NaN); 0.73 with 5 ns steps; 0.746 on the op-amp with the wake order | 1.49 | 1.22 |
 | level shifters and clamp, ramps (AVDD-first current, OUT - REF) | 3.5 nA, 0.73 mV | 4.9 nA, 0.89 mV (16.8 nA DVDD first) | 3.3 nA, 0.80 mV | 3.3 nA, 0.80 mV |
 | op-amp input stage, gm_flat (gm spread, largest VCE, direct pair's lowest VCE) | 6.6 %, 1.238 V, 0.31 V | 7.7 %, 1.072 V, 0.22 V | 5.4 %, 1.089 V, 0.22 V | 4.7 %, 1.129 V, 0.32 V |
-| op-amp output stack, ia_ac (gain) | 5.0001 | no operating point (see below); wake bench 5.000 | 5.0001 | 5.0002 |
+| op-amp output stack, ia_ac (gain) | 5.0001 | no operating point (see below); wake bench 5.000; 5.0001 on the op-amp with the wake order | 5.0001 | 5.0002 |
 
 The first cut had missed two of these crossings: VCE 1.46 V at ss, -20 C, 3.6 V and a gain of
 4.830 at ff, 85 C, 3.0 V. Both are now project rows of `signoff/lilbeat.toml`
@@ -375,8 +395,16 @@ transient then stops with "timestep too small". Taking out the 24 dummy npn13G2 
 did not help, nor did 3.05 V. The wake bench, whose transient wakes the amplifier through the
 sequencer, settles there with a gain of 4.99997 2 ms after EN, so the gain row of that crossing
 is held on the wake bench. The startup bench at that crossing is a simulator failure too: the
-same deck with 5 ns steps settles in 0.73 us. Both are listed in the pending list rather than
-kept as rows on those benches, because such a row would gate on the simulator.
+same deck with 5 ns steps settles in 0.73 us. Both were first listed in the pending list rather
+than kept as rows on those benches, because such a row would gate on the simulator.
+
+After the wake-order change to the op-amp (two cascodes and a gate cap, see "Circuits"), both
+crossings were run once more with the unchanged decks (`signoff sim signoff/lilbeat.toml startup
+--corner fast --at vdd=3.0`, and the same for ia_ac). Both ran to the end: start-up 0.746 us and
+gain 5.0001. The start-up at that crossing is now the project row startup_fast_low_supply. The
+ia_ac bench is not given a row there, since the gain at that crossing is already the row
+gain_fast_low_supply on the wake bench. Since the failures depend on each Newton iterate, a later
+change of the circuit may bring them back.
 
 ## Layout
 
