@@ -110,7 +110,7 @@ def size(text):
 # ---------------------------------------------------------------------------------------------
 # netlist
 
-def read_netlist(path):
+def read_netlist(path, top=TOP):
     lines = []
     for raw in open(path):
         raw = raw.split(";")[0].rstrip()
@@ -121,7 +121,7 @@ def read_netlist(path):
     devices, inside = {}, False
     for line in lines:
         words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == TOP:
+        if words[0].lower() == ".subckt" and words[1] == top:
             inside = True
         elif words[0].lower() == ".ends":
             inside = False
@@ -148,10 +148,10 @@ def load_kit():
 
 
 class Drawing:
-    def __init__(self):
+    def __init__(self, top=TOP):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(TOP)
+        self.top = self.layout.create_cell(top)
         self.cells = {}
         self.layers = {name: self.layout.layer(*spec) for name, spec in LAYER.items()}
 
@@ -208,11 +208,11 @@ class Piece:
         return x1, y1, x2, y2
 
 
-def mos(drawing, name, device, pieces):
+def mos(drawing, name, device, pieces, fingers=FINGERS):
     kind, (drain, gate, source, bulk) = device["kind"], device["nets"]
     w = snap(size(device["params"]["w"]) / pieces)
     length = size(device["params"]["l"])
-    ng = FINGERS.get(name, int(device["params"].get("ng", "1")))
+    ng = fingers.get(name, int(device["params"].get("ng", "1")))
     cell = drawing.pcell(PCELL[kind], {"w": f"{w:.3f}u", "l": f"{length:.3f}u", "ng": ng})
     piece = Piece(name, kind, cell)
     finger = w / ng
@@ -606,25 +606,25 @@ def build():
     return drawing
 
 
-def save(drawing):
-    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+def save(drawing, path=GDS):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
-    drawing.layout.write(GDS, options)
-    print(f"wrote {os.path.relpath(GDS, ROOT)}")
+    drawing.layout.write(path, options)
+    print(f"wrote {os.path.relpath(path, ROOT)}")
 
 
-def picture():
+def picture(gds=GDS, png=PNG):
     import klayout.lay as lay
     view = lay.LayoutView()
-    view.load_layout(GDS, False)
+    view.load_layout(gds, False)
     view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    os.makedirs(os.path.dirname(PNG), exist_ok=True)
-    view.save_image(PNG, 800, 640)
-    print(f"made {os.path.relpath(PNG, ROOT)}")
+    os.makedirs(os.path.dirname(png), exist_ok=True)
+    view.save_image(png, 800, 640)
+    print(f"made {os.path.relpath(png, ROOT)}")
 
 
 if __name__ == "__main__":
