@@ -1,5 +1,7 @@
 * Lilbeat PTAT bias generator
 .subckt lb_ptat AVDD AVSS ENH ENHB IO1 IO2 IO3 IO4
+* Long rppd and rhigh carry the bent PCell's stripe length l and bend count b, chosen so that
+* leff = (b+1) l + (2 weff/kappa + ps) b keeps the straight length of the first cut.
 
 * delta-VBE core, density ratio 16
 * Q1 side runs at twice the current on 2 devices against 16: delta-VBE = VT ln16 = 72 mV.
@@ -27,7 +29,7 @@ XQ2N B2 B2 AVSS AVSS npn13G2 Nx=1 selft=0
 XQ2O B2 B2 AVSS AVSS npn13G2 Nx=1 selft=0
 XQ2P B2 B2 AVSS AVSS npn13G2 Nx=1 selft=0
 * R = VT ln16 / 1 uA; the lb_swbias drop resistor is nine of these units
-XR1 E2 B2 AVSS rppd w=1u l=286u
+XR1 E2 B2 AVSS rppd w=1u l=46.61u b=5   ; 286 um straight
 
 * NMOS pair, equal VGS at equal density forces E1 = E2
 * 10u/10u units: weak inversion, 0.7 mV VT spread a unit, 1 % of delta-VBE
@@ -45,7 +47,7 @@ XMC1A VN VC S1 AVDD sg13_hv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.6u pd=4.6
 XMC1B VN VC S1 AVDD sg13_hv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.6u pd=4.6u
 XMC2 VP VC S2 AVDD sg13_hv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.6u pd=4.6u
 * cascode gate drop: about 0.27 V at 1 uA; rhigh TC cancels most of the PTAT rise
-XRC VP VC AVSS rhigh w=1u l=175u
+XRC VP VC AVSS rhigh w=1u l=42.835u b=3   ; 175 um straight
 
 * outputs, one mirror unit each
 XMO1 SO1 VP AVDD AVDD sg13_hv_pmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.6u pd=4.6u

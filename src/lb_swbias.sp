@@ -1,5 +1,7 @@
 * Lilbeat current-switch bias
 .subckt lb_swbias AVDD AVSS IB ENH ENHB VSW VCQ
+* Long rppd and rhigh carry the bent PCell's stripe length l and bend count b, chosen so that
+* leff = (b+1) l + (2 weff/kappa + ps) b keeps the straight length of the first cut.
 
 * reference and NMOS mirror
 * unit 2u/16u at 0.25 uA: strong enough inversion that 1.2 mV of VT spread is 1.5 % of current;
@@ -32,15 +34,15 @@ XMPQ4 VCQ VPB AVDD AVDD sg13_hv_pmos w=2u l=16u ng=1 as=0.58p ad=0.58p ps=4.6u p
 XQW QB QB AVSS AVSS npn13G2 Nx=1 selft=0
 * nine units of the lb_ptat core resistor at half its current: drop = 4.5 x VT ln16, about
 * 0.32 V at 27 C, independent of the rppd sheet value
-XRS1  VR  RS1  AVSS rppd w=1u l=286u
-XRS2  RS1 RS2  AVSS rppd w=1u l=286u
-XRS3  RS2 RS3  AVSS rppd w=1u l=286u
-XRS4  RS3 RS4  AVSS rppd w=1u l=286u
-XRS5  RS4 RS5  AVSS rppd w=1u l=286u
-XRS6  RS5 RS6  AVSS rppd w=1u l=286u
-XRS7  RS6 RS7  AVSS rppd w=1u l=286u
-XRS8  RS7 RS8  AVSS rppd w=1u l=286u
-XRS9  RS8 QB   AVSS rppd w=1u l=286u
+XRS1  VR  RS1  AVSS rppd w=1u l=46.61u b=5
+XRS2  RS1 RS2  AVSS rppd w=1u l=46.61u b=5
+XRS3  RS2 RS3  AVSS rppd w=1u l=46.61u b=5
+XRS4  RS3 RS4  AVSS rppd w=1u l=46.61u b=5
+XRS5  RS4 RS5  AVSS rppd w=1u l=46.61u b=5
+XRS6  RS5 RS6  AVSS rppd w=1u l=46.61u b=5
+XRS7  RS6 RS7  AVSS rppd w=1u l=46.61u b=5
+XRS8  RS7 RS8  AVSS rppd w=1u l=46.61u b=5
+XRS9  RS8 QB   AVSS rppd w=1u l=46.61u b=5
 * level-shift diode, matched to the follower below (same size, current and source voltage)
 XMNG VG VG VR AVSS sg13_hv_nmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u
 
