@@ -66,14 +66,17 @@ ecg: model
 clean:
 	rm -rf $(BUILD) spec
 
-# op-amp layout from the kit's PCells, and its extracted netlist for simulation
-layout: gds $(BUILD)/netlist/lb_opamp.spice
+# op-amp and bias cell layouts from the kit's PCells, and their extracted netlists for simulation
+DRAWN := lb_opamp lb_ptat lb_swbias
+BIAS := lb_ptat lb_swbias
 
-gds: $(BUILD)/gds/lb_opamp.gds
+layout: gds $(DRAWN:%=$(BUILD)/netlist/%.spice)
 
-# latch-up tie distance and wide-metal spacing of the drawn op-amp
-rules: $(BUILD)/gds/lb_opamp.gds
-	$(PYTHON) tools/layout_rules.py $(BUILD)/gds/lb_opamp.gds
+gds: $(DRAWN:%=$(BUILD)/gds/%.gds)
+
+# latch-up tie distance and wide-metal spacing of each drawn cell
+rules: $(DRAWN:%=$(BUILD)/gds/%.gds)
+	status=0; for gds in $^; do $(PYTHON) tools/layout_rules.py $$gds || status=1; done; exit $$status
 
 $(BUILD)/gds/lb_opamp.gds: layout/lb_opamp.py src/lb_opamp.sp
 	$(PYTHON_EXE) layout/lb_opamp.py
@@ -85,3 +88,12 @@ $(BUILD)/netlist/lb_opamp.spice: $(BUILD)/gds/lb_opamp.gds tools/npn_selft.py la
 	signoff extract layout/lb_opamp_extract.toml lb_opamp
 	mkdir -p $(BUILD)/netlist
 	$(PYTHON) tools/npn_selft.py $(BUILD)/extracted/lb_opamp.spice $@
+
+# both bias cells come from one script, which draws with the op-amp script's functions
+$(BIAS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: layout/lb_bias.py layout/lb_opamp.py src/%.sp
+	$(PYTHON_EXE) layout/lb_bias.py $*
+
+$(BIAS:%=$(BUILD)/netlist/%.spice): $(BUILD)/netlist/%.spice: $(BUILD)/gds/%.gds tools/npn_selft.py layout/lb_bias_extract.toml
+	signoff extract layout/lb_bias_extract.toml $*
+	mkdir -p $(BUILD)/netlist
+	$(PYTHON) tools/npn_selft.py $(BUILD)/extracted/$*.spice $@
