@@ -427,6 +427,29 @@ wells) stopped at the build: the extraction runs LVS, refused the faulted GDS, a
 counted a failed build as no catch. The fault now builds the GDS alone (`make gds`), and lvs
 catches it.
 
+### Bias cells drawn
+The loop bench of `signoff/lb_opamp.toml` biased the extracted op-amp with the schematic
+`lb_ptat` and `lb_swbias`, so its phase-margin row was held open. Both cells are now drawn by
+`layout/lb_bias.py` with the rows, channels and spines of the op-amp script, and the bench runs
+on three extracted cells. The PTAT core is the 3 x 6 array of its schematic with Q1A and Q1B on
+the centre sites, ringed by 22 dummies as the op-amp's quads are. The mirror and cascode units
+are interdigitated (MP1A MP2 MP1B), both 2u/16u mirrors of the switch bias are two-row
+common-centroid arrays, and the nine drop units RS1 to RS9 stand side by side. The 286 um rppd
+units are bent to l = 46.61 um with b = 5, and the 175 um rhigh to l = 42.835 um with b = 3, and
+the schematics carry the same l and b. Each cap is one cmim with both plates brought down to the
+channel below it.
+
+Both cells passed DRC, LVS and `make rules` at their first build, and the op-amp's GDS is unchanged
+(`strmcmp`), so no failure is recorded here.
+
+| cell | size (um) | devices | wiring (fF) | largest N+ to tie (um) |
+|---|---|---|---|---|
+| lb_ptat | 106.8 x 200.5 | 49 | 601 | 7.2 |
+| lb_swbias | 95.2 x 172.8 | 39 | 716 | 4.2 |
+
+The phase margin of the fully extracted loop is 66.2 deg at tt, 66.6 at slow and 63.9 at fast,
+within 0.4 deg of the figures with the schematic bias.
+
 ## Benches
 
 ### The sequencer ran at twice the clock rate in ngspice
