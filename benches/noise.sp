@@ -54,11 +54,11 @@ else
 end
 
 * common mode near ground
-* The 0 V point is left out: both input op-amps saturate at the bottom rail there, and at fast
-* the transient operating point ends in NaN, which would void the mid-supply figure as well.
+* At 0 V both input op-amps saturate at the bottom rail, and the figure is the saturated
+* amplifier's.
 setplot const
 let worst = 0
-foreach cm 0.1 0.2
+foreach cm 0.1 0.2 0
   alter vcm dc = $cm
   noise v(out) vd lin 300 0.5 150
   let vin = 1e6 * inoise_total
