@@ -25,7 +25,7 @@ ROWS = [
                  "DP16", "DP9", "DP11", "DP12", "DP10", "SPW", "SPQ", "TGP2", "TGP1"]),
     ("nswitch", ["DN1", "DN2", "DN3", "DN4", "DN5", "DN6", "DN7", "DN8", "DN9", "DN10", "DN11",
                  "DN12", "DN20", "DN13", "DN16", "DN17", "DN18", "DN19", "DN15", "DN14",
-                 "DN21", "DN22", "SNW", "SNQ", "TGN2", "TGN1"]),
+                 "DN21", "DN22", "DN23", "DN24", "SNW", "SNQ", "TGN2", "TGN1"]),
     ("nbias", ["MGX4", "MRN1", "MRN2", "MBD1", "MT1", "MBP1", "MSC", "MSL", "MSB", "MB1", "MT2",
                "MB2", "MSPC", "MBQ", "MSA1", "MT3", "MSA2", "MBP2", "MBD2", "MGY4"]),
     ("nmisc", ["MKP", "MES", "MQC", "MBPC", "MNCD", "MBDC", "MNA1", "MNA2", "MFN",

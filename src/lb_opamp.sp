@@ -313,6 +313,9 @@ XDN18 XGL ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58
 XDN19 GTL ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 * QS's collector to AVSS: with QS and its cascode both off it has no other DC path
 XDN15 CS ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* the folding references' sink nodes to AVSS: their cascodes and sinks are both off
+XDN23 NBP ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XDN24 NBD ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 * T joined to the inverting base, which sits at INP in power-down: the direct pair's emitters
 * cannot float away from its bases (reverse VBE), and no DC path reaches the input pins
 XDN14 T ENHB INB AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u

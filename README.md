@@ -77,10 +77,14 @@ operating point, which leaves a small error in ngspice's npn13G2 (0.23 % on the 
 the noise in one run at tt; see `doc/design-notes.md`). The CMRR bench takes its
 common-mode gain from a transient for that reason.
 
-The drawn op-amp passes DRC, LVS and extraction in `signoff run signoff/lb_opamp.toml`
-(393 x 795 um). `make rules` measures two of the kit's rules on its GDS: the largest distance
-from N+ outside NWell to a substrate tie is 10.2 um (LU.b allows 20 um), and the closest space
-beside a wide Metal1 line is 0.73 um (M1.e asks 0.22 um).
+The op-amp (394 x 806 um) and its bias blocks lb_ptat (107 x 201 um) and lb_swbias (95 x 173 um) are
+drawn, and pass DRC, LVS and extraction in `signoff run signoff/lb_opamp.toml`. That configuration
+simulates the drawn op-amp as a follower with all three blocks extracted. Its locked row still
+describes the bias as the schematic's, but the sign-off judges a drawn block's row on the extracted
+view only when every block of its bench is drawn. The macro's benches in `signoff/lilbeat.toml` keep
+the bias blocks as schematics. `make rules` measures two of the kit's rules on each GDS: the largest
+distance from N+ outside NWell to a substrate tie is 10.2 um in the op-amp (LU.b allows 20 um), and
+the closest space beside a wide Metal1 line is 0.73 um (M1.e asks 0.22 um).
 
 ![Op-amp layout](doc/lb_opamp_layout.png)
 
@@ -113,14 +117,14 @@ script (`benches/post_*.py`, on `python/lbmeas`) measures what a deck can't.
 | `gm_flat` | gm_flat, vce_cm, vbe_reverse_cm | one op-amp in a gain of 5 whose far end tracks CM; loop gain at 10 kHz (gm / 2 pi f Cc) through a slow CM ramp, a DC sweep for junctions and offset from 1.2 to 2.0 V |
 | `stability` | pm_a1, pm_a2, pm_a3 | each loop broken by a voltage and a current injection (Middlebrook), A1 and A2 also together in common and differential mode; 10 Hz loop gain |
 | `cmrr` | cmrr | 30 mismatch samples; differential and common-mode gain at 50 Hz, split between the input op-amps and the network |
-| `wake` | wake_time, wake_settle, vce_wake, bias_phase_current, wake_* | the sequencer's RTL in Icarus through d_cosim on a 32.768 kHz clock; EN at 100 us with 50 mV across the inputs |
-| `startup` | startup | PTAT generator from its zero-current state, enable through a kit buffer and a level shifter, loaded as in the amplifier |
+| `wake` | wake_time, wake_settle, vce_wake, bias_phase_current, wake_order, wake_* | the sequencer's RTL in Icarus through d_cosim on a 32.768 kHz clock; EN at 100 us with 50 mV across the inputs; each op-amp's wake order from VBNC and the I R of its folding sources |
+| `startup` | startup, startup_fast_low_supply | PTAT generator from its zero-current state, enable through a kit buffer and a level shifter, loaded as in the amplifier |
 | `supply` | supply_current | AVDD current over 1 ms with no signal |
 | `powerdown` | powerdown_current, powerdown_clamped, vbe_reverse_powerdown, vce_powerdown | pin currents with logic low; junctions at mid-supply and over the input range |
 | `ramps` | ramp_* | AVDD with DVDD absent, and DVDD with logic low before AVDD |
 | `headroom` | none (design review R15, R20, R26) | VDS - VDSsat of the output stacks and the mirror, output gate drive and quiescent current; probes devices by name, so run with `--schematic` |
 | `model` | model_noise, model_noise_total | `model/characterise.py`: one transistor run a corner gives gain, poles, noise, supply and power-down currents; fits `model/lilbeat.va` and runs its `.noise` |
-| `opamp_loop` | pm_unity (`signoff/lb_opamp.toml`) | the drawn op-amp as a unity-gain follower, both injections |
+| `opamp_loop` | pm_unity (`signoff/lb_opamp.toml`) | the drawn op-amp as a unity-gain follower, both injections, biased by the drawn lb_ptat and lb_swbias |
 | `seq_tb` | seq_bench | `tb/lb_seq_tb.sv` in Icarus: order and cycle counts of BIAS_EN, REL and VALID, EN dropped and reset in each state |
 | `seq_reset` | seq_reset | `tb/lb_seq_reset_tb.sv`: every register unknown, then reset; counts outputs still unknown |
 | `seq_flow` | seq_setup_slack, seq_hold_slack, seq_route | `flow/run.py`: the kit's stock OpenROAD flow on `flow/config.mk` at the slow and fast Liberty corners |
@@ -150,10 +154,10 @@ Run the tests of the measurement code:
     make test
 
 To run one bench at one corner while you work, use `make sim BENCH=noise CORNER=tt`.
-`make layout` draws the op-amp (`layout/lb_opamp.py`, run by `$PYTHON_EXE`, which has the
-`klayout` module) into `build/gds/lb_opamp.gds`, and writes the netlist that the benches simulate
-for it: Magic's extraction through `signoff extract`, with the schematic's `selft=0` put back on
-every npn13G2 (`tools/npn_selft.py`). `.ci/run` is the CI job: it installs what it uses, builds
+`make layout` draws the op-amp (`layout/lb_opamp.py`) and the bias blocks (`layout/lb_bias.py`),
+both run by `$PYTHON_EXE`, which has the `klayout` module, into `build/gds/`, and writes the
+netlists that the benches simulate for them: Magic's extraction through `signoff extract`, with
+the schematic's `selft=0` put back on every npn13G2 (`tools/npn_selft.py`). `.ci/run` is the CI job: it installs what it uses, builds
 the sequencer and the layout, measures the layout rules, runs the sign-off on every configuration
 in `signoff/`, prints `signoff/pending` and runs the tests.
 

@@ -52,6 +52,12 @@ resistance, not part of the macro.
 | RST_N | input | DVDD | 0 or DVDD | asynchronous reset, active low |
 | VALID | output | DVDD | 0 or DVDD | high once OUT has settled after a wake-up |
 
+INP and INN may sit anywhere from 0 V to AVDD without harm to the input junctions, and each
+op-amp's input transconductance holds over that whole range. The first stage repeats the common
+mode at O1 and O2, though, so near ground A1 and A2 reach the bottom of their output swing and
+the amplifier loses its gain: the noise bench reads 25 to 37 uVrms at 0.2 V of common mode and
+1.5 to 4.6 mVrms at 0 V.
+
 The analog core (`lilbeat_core`) takes BIAS_EN and REL from the sequencer at DVDD levels. If you
 drive the core without `lb_seq`, BIAS_EN powers the bias and the input op-amps, and REL enables
 A3 and opens the output clamp. REL must only rise after BIAS_EN has been high for at least the
@@ -137,6 +143,11 @@ One cycle is 30.5 us. BIAS_EN rises on the third clock edge after EN, REL 12 cyc
 VALID 12 cycles after REL, on the 27th edge. VALID therefore rises between 793 and 824 us after
 EN, depending on the phase of EN against the clock. The wake bench measures 0.795 ms.
 
+Inside each op-amp the summing mirror is biased before the folding sources above it: both
+folding references draw their current through cascodes on the mirror's cascode gate, and a gate
+capacitor on the lower pair's reference slows it further. The wake bench measures the lead, from
+the mirror's cascode gate at 90 % to the first folding source at 10 % of its current.
+
 When EN falls, REL and VALID fall together on the third clock edge, and BIAS_EN falls one cycle
 later. If EN falls during BIAS or SETTLE, the sequencer goes to DRAIN in the same way. RST_N low
 forces every output low at once and returns the sequencer to OFF.
@@ -157,7 +168,12 @@ op-amp alone, and A1 and A2 broken together in common and in differential mode.
 
 ![Op-amp layout](lb_opamp_layout.png)
 
-The drawn op-amp passes DRC, LVS and extraction in `signoff run signoff/lb_opamp.toml`.
+![PTAT generator layout](lb_ptat_layout.png)
+
+![Switch bias layout](lb_swbias_layout.png)
+
+The drawn op-amp, PTAT generator and switch bias pass DRC, LVS and extraction in `signoff run
+signoff/lb_opamp.toml`, which also simulates the op-amp as a follower with all three extracted.
 
 To redraw the curves, run the benches at one corner and point `make plots` at their run folders:
 

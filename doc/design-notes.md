@@ -164,6 +164,12 @@ folding gates slew; the gate cap on VBP keeps the lower pair's sources behind at
 largest VCE over the wake-up did not move (1.09, 1.12 and 1.07 V). The lead is the project row
 wake_order.
 
+The first sign-off run with the cascodes lost CMRR sample 9 at tt: its awake transient operating
+point stopped with "timestep too small". Between two devices that are both off, the cascodes'
+source nodes NBP and NBD were held only by leakage in power-down, the pattern that had stopped
+operating points before. Each now has a power-down switch to AVSS, and samples 1 to 10 all give
+a figure again (77.7 dB worst).
+
 ### Shared bias of an op-amp that is off
 A3 is off through the bias phase while VSW and VCQ are live. Its power-down switches then drew
 228 to 258 uA through QS's cascode and emitter switch, and pulled P3 to about 0.3 V (design
@@ -228,11 +234,20 @@ Two changes in the design and the benches remove most of the failures:
 | keeper moved from TL to QS's emitter (next section) | the transient operating point of the awake amplifier at all five corners tried (tt, slow, fast, ff 85 C 3.0 V, ss -20 C 3.6 V), where fast and ff 85 C 3.0 V had failed |
 | `.nodeset` of each level shifter's nodes at their power-down values (design review R16) | the power-down operating point by Newton and gmin stepping at every corner, with no transient start |
 
-Still failing: the noise bench at CM = 0 V at fast, where both input op-amps saturate at the
-bottom rail (that point is left out of the low-CM stretch figure, see the pending list), and 2
-of the 30 CMRR samples (samples 10 and 18), whose transient operating point fails with every
+Still failing then: the noise bench at CM = 0 V at fast, where both input op-amps saturate at
+the bottom rail, and 2 of the 30 CMRR samples (samples 10 and 18), whose transient operating point fails with every
 step size, stop time and supply ramp tried. A ramped transient of sample 10 settles normally
 (OUT 2.8 mV from REF), so the circuit itself has its operating point there.
+
+### Noise at 0 V of common mode
+The low-CM stretch row takes the worst of CM 0, 0.1 and 0.2 V. The 0 V point was first left out,
+because at fast its operating point ended in NaN, which voided the binding noise figure of the
+same run. After the wake-order change it was tried again at fast on a copy of the bench, once
+with 0 V after 0.1 and 0.2 V and once stepping down through 0.1, 0.05 and 0.02 V. Both finished
+with 1542 uVrms at 0 V, and the bench now runs 0 V last at every corner: 4643 (tt), 4022
+(slow) and 1542 uVrms (fast). At 0 V both input op-amps saturate at the bottom rail, so the
+amplifier has no gain there and the figure is large by its nature. The stretch row is not met
+and gates nothing.
 
 ### Op-amp: QS's emitter and collector held by leakage above the handover
 Above the handover the emitter switch XMES cuts off, so QS's emitter ES and collector CS were
