@@ -128,12 +128,12 @@ otherwise.
      - at slow, CM 0.88 V, the level shifter's clamp took the lower pair's input in the handover; follower gain 0.45, gm spread 119.5 %
      - high
      - level shift VSG + I R (220 kOhm rppd at the follower's PTAT current), 1.13 to 1.14 V at every corner; clamp replica made the same way
-     - row gm_flat: 4.9 % tt, 5.3 % slow, 8.0 % fast (extracted), after the direct pair's folding sources were given their own low-VDSsat reference; crossings ss, -20 C, 3.6 V (6.6 %) and ff, 85 C, 3.0 V (7.7 %) run by hand
+     - row gm_flat: 4.9 % tt, 5.3 % slow, 7.4 % fast (extracted), after the direct pair's folding sources were given their own low-VDSsat reference; crossings ss, -20 C, 3.6 V (6.6 %) and ff, 85 C, 3.0 V (7.7 %) run by hand
    * - R14
      - both pairs above 1.3 V VCE in normal operation at slow (1.48 V) and at ss, -20 C, 3.6 V (1.46 V)
      - high
      - each cascode gate follows its emitter node through a shift stage, so a folding node sits VSGX (about 1.07 V) above the emitters at every corner
-     - rows vce_cm (1.24 V at slow) and vce_wake; project row vce_cm_slow_high_supply (ss, -20 C, 3.6 V: 1.238 V)
+     - rows vce_cm (1.24 V at slow) and vce_wake; project row vce_cm_slow_high_supply (ss, -20 C, 3.6 V: 1.236 V)
    * - R15
      - class-AB PMOS cascode in triode at fast; A1's loaded open-loop gain 45 dB, gain 4.80
      - high
@@ -142,13 +142,13 @@ otherwise.
    * - R16
      - power-down operating point failed because each level shifter's Y started at 0 V (awake)
      - medium
-     - benches that start powered down give Newton a ``.nodeset`` of each shifter's Y, X and outputs at their power-down values
+     - benches that start powered down give Newton a ``.nodeset`` of each shifter's Y, X and outputs at their power-down values, and of each op-amp's folding references and their cascode nodes
      - power-down bench by Newton at every corner; the awake benches solve power-down first the same way
    * - R17
      - CMRR set by the op-amps, 63.2 dB worst of 28 samples
      - high
      - the op-amps' part was the simulator's: ``.ac`` after a transient operating point keeps the npn13G2's junction C/h; the bench now takes the common-mode gain from a 50 Hz transient. The idle lower pair's cascode cap sits 0.35 V of I R under VCAP, so its base-collector junctions are no longer 0.37 V forward
-     - row cmrr (72.9 dB worst of 30 samples, network term); ``cmrr.cmrr_opamps_db``, ``cmrr.cmrr_network_db``, ``cmrr.a1_open_loop_db``
+     - row cmrr (74.3 dB worst of 30 samples, the network's term 74.4 dB); ``cmrr.cmrr_opamps_db``, ``cmrr.cmrr_network_db``, ``cmrr.a1_open_loop_db``
    * - R18
      - voltage injection alone read above 60 dB at 10 Hz where A1's loaded gain was 45 dB
      - medium
@@ -163,7 +163,7 @@ otherwise.
      - the class-AB source stack cannot fit above GP at ff, 85 C
      - high
      - output PMOS 6u/1u (VSG 0.80 V at fast, gm 41 uS); class-AB sources near weak inversion on 0.15 V of degeneration with three times the gate area; output NMOS 2u/5u
-     - row gain; bench headroom (least VDS - VDSsat 0.13 V at fast); project row gain_fast_low_supply (wake bench at ff, 85 C, 3.0 V: 4.99997)
+     - row gain; bench headroom (least VDS - VDSsat 0.13 V at fast); project row gain_fast_low_supply (wake bench at ff, 85 C, 3.0 V: 4.99999)
    * - R21
      - the clamp took over 50 mV of CM from the operating point, and the keeper turned CM into offset (about 0.27 mV/V)
      - medium
@@ -193,4 +193,4 @@ otherwise.
      - noise margin under 5 % at fast; summing mirror bottoms at 0.16 to 0.20 V
      - medium
      - VBNC from a cascode replica sitting on the mirror's own IR plus 0.45 V, so the mirror bottoms keep 0.42 to 0.47 V
-     - row noise (1.43 to 1.63 uVrms, at least 18 % margin); bench headroom
+     - row noise (1.34 to 1.54 uVrms, at least 23 % margin); bench headroom

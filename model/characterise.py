@@ -50,6 +50,9 @@ VREL rel 0 {{dvdd}}
 * start Newton powered down (design review R16)
 .nodeset v(xcore.xlsb.y)={{vdd}} v(xcore.xlsr.y)={{vdd}} v(xcore.xlsb.x)=0 v(xcore.xlsr.x)=0
 .nodeset v(xcore.enh)=0 v(xcore.enhb)={{vdd}} v(xcore.relh)=0 v(xcore.relhb)={{vdd}}
+.nodeset v(xcore.xa1.vbp)={{vdd}} v(xcore.xa1.vbd)={{vdd}} v(xcore.xa1.vbnc)=0 v(xcore.xa1.nbp)=0 v(xcore.xa1.nbd)=0
+.nodeset v(xcore.xa2.vbp)={{vdd}} v(xcore.xa2.vbd)={{vdd}} v(xcore.xa2.vbnc)=0 v(xcore.xa2.nbp)=0 v(xcore.xa2.nbd)=0
+.nodeset v(xcore.xa3.vbp)={{vdd}} v(xcore.xa3.vbd)={{vdd}} v(xcore.xa3.vbnc)=0 v(xcore.xa3.nbp)=0 v(xcore.xa3.nbd)=0
 
 .control
 set num_threads=1

@@ -55,8 +55,8 @@ resistance, not part of the macro.
 INP and INN may sit anywhere from 0 V to AVDD without harm to the input junctions, and each
 op-amp's input transconductance holds over that whole range. The first stage repeats the common
 mode at O1 and O2, though, so near ground A1 and A2 reach the bottom of their output swing and
-the amplifier loses its gain: the noise bench reads 25 to 37 uVrms at 0.2 V of common mode and
-1.5 to 4.6 mVrms at 0 V.
+the amplifier loses its gain: the noise bench reads 25 to 45 uVrms at 0.2 V of common mode and
+1.6 to 5.1 mVrms at 0 V.
 
 The analog core (`lilbeat_core`) takes BIAS_EN and REL from the sequencer at DVDD levels. If you
 drive the core without `lb_seq`, BIAS_EN powers the bias and the input op-amps, and REL enables
@@ -95,31 +95,35 @@ view column calls this "op-amps extracted". Rows that are not met are listed in
 | gain from a 10 Hz transient | 4.95 to 5.05 | 5.000 | tt (only) | `signoff/lilbeat.toml`, ia_tran | op-amps extracted | met |
 | gain at 10 Hz | 4.9 to 5.1 | 5.0001 to 5.0003 | fast | `signoff/lilbeat.toml`, ia_ac | op-amps extracted | met |
 | gain at ff, 85 C, 3.0 V, 2 ms after EN | 4.9 to 5.1 | 5.000 | fast, 3.0 V | `signoff/lilbeat.toml`, wake | op-amps extracted | met (project row) |
-| input noise, 0.5 to 150 Hz | 2.0 uVrms | 1.34 (slow) to 1.73 | fast | `signoff/lilbeat.toml`, noise | op-amps extracted | met |
-| gm spread over CM 0 V to AVDD | 25 % | 4.9 (tt) to 8.0 | fast | `signoff/lilbeat.toml`, gm_flat | op-amps extracted | met |
+| input noise, 0.5 to 150 Hz | 2.0 uVrms | 1.34 (slow) to 1.54 | fast | `signoff/lilbeat.toml`, noise | op-amps extracted | met |
+| input noise, stretch | 1.0 uVrms | 1.34 (slow) to 1.54 | fast | `signoff/lilbeat.toml`, noise | op-amps extracted | not met (stretch, gates nothing) |
+| input noise at CM 0, 0.1 and 0.2 V, stretch | 3.0 uVrms | 1561 (fast) to 5052 | tt | `signoff/lilbeat.toml`, noise | op-amps extracted | not met (stretch, gates nothing): A1 and A2 saturate at CM 0 V |
+| gm spread over CM 0 V to AVDD | 25 % | 4.9 (tt) to 7.4 | fast | `signoff/lilbeat.toml`, gm_flat | op-amps extracted | met |
 | largest VCE over the CM sweep | 1.3 V | 1.08 (fast) to 1.24 | slow | `signoff/lilbeat.toml`, gm_flat | op-amps extracted | met |
-| largest VCE at ss, -20 C, 3.6 V | 1.3 V | 1.238 | slow, 3.6 V | `signoff/lilbeat.toml`, gm_flat | op-amps extracted | met (project row) |
-| phase margin, A1 and A2 | 55 deg | 62.7 to 73.1 | fast | `signoff/lilbeat.toml`, stability | op-amps extracted | met |
-| phase margin, A3 | 55 deg | 69.5 to 79.5 | fast | `signoff/lilbeat.toml`, stability | op-amps extracted | met |
-| CMRR at 50 Hz, worst of 30 samples | 66 dB | 74.3 (sample 17) to 100.3 | tt (only) | `signoff/lilbeat.toml`, cmrr | op-amps extracted | met |
+| largest VCE at ss, -20 C, 3.6 V | 1.3 V | 1.236 | slow, 3.6 V | `signoff/lilbeat.toml`, gm_flat | op-amps extracted | met (project row) |
+| phase margin, A1 and A2 | 55 deg | 62.6 to 64.5 | fast | `signoff/lilbeat.toml`, stability | op-amps extracted | met |
+| phase margin, A3 | 55 deg | 69.5 to 73.4 | fast | `signoff/lilbeat.toml`, stability | op-amps extracted | met |
+| CMRR at 50 Hz, worst of 30 samples | 66 dB | 74.3 (sample 23) to 111.8 | tt (only) | `signoff/lilbeat.toml`, cmrr | op-amps extracted | met |
 | VALID after EN | 1 ms | 0.795 | every corner | `signoff/lilbeat.toml`, wake | op-amps extracted | met |
 | OUT settling at VALID | 5 mV | 0.0001 | fast | `signoff/lilbeat.toml`, wake | op-amps extracted | met |
 | largest VCE over power-down and wake-up | 1.3 V | 1.07 (fast) to 1.12 | slow | `signoff/lilbeat.toml`, wake | op-amps extracted | met |
-| AVDD current in the bias phase | 90 uA | 46.1 (slow) to 81.2 | fast | `signoff/lilbeat.toml`, wake | op-amps extracted | met |
+| wake order: summing mirror biased before the folding sources | lead of 0 us | 2.70 (fast) to 7.01 us | fast | `signoff/lilbeat.toml`, wake | op-amps extracted | met (project row) |
+| AVDD current in the bias phase | 90 uA | 45.5 (slow) to 80.4 | fast | `signoff/lilbeat.toml`, wake | op-amps extracted | met |
 | PTAT start-up | 200 us | 1.13 (fast) to 1.58 | slow | `signoff/lilbeat.toml`, startup | op-amps extracted | met |
-| supply current, awake | 90 uA | 88.6 | tt (only) | `signoff/lilbeat.toml`, supply | op-amps extracted | met |
-| power-down current at 85 C | 200 nA | 7.1 (slow) to 22.7 | fast | `signoff/lilbeat.toml`, powerdown | op-amps extracted | met |
-| AVDD current after either supply ramp | 200 nA | 6.5 (slow) to 22.8 | fast | `signoff/lilbeat.toml`, ramps | op-amps extracted | met |
-| phase margin of the drawn op-amp as a follower | 55 deg | 64.2 to 66.9 | fast | `signoff/lb_opamp.toml`, opamp_loop | extracted | met, held open (bias blocks not drawn) |
+| PTAT start-up at ff, 85 C, 3.0 V | 200 us | 0.748 | fast, 3.0 V | `signoff/lilbeat.toml`, startup | op-amps extracted | met (project row) |
+| supply current, awake | 90 uA | 88.1 | tt (only) | `signoff/lilbeat.toml`, supply | op-amps extracted | met |
+| power-down current at 85 C | 200 nA | 7.2 (slow) to 22.9 | fast | `signoff/lilbeat.toml`, powerdown | op-amps extracted | met |
+| AVDD current after either supply ramp | 200 nA | 6.6 (slow) to 23.1 | fast | `signoff/lilbeat.toml`, ramps | op-amps extracted | met |
+| phase margin of the drawn op-amp as a follower | 55 deg | 64.4 to 66.7 | fast | `signoff/lb_opamp.toml`, opamp_loop | op-amp and bias extracted | met |
 | sequencer bench failures | 0 | 0 (482 checks) | no corner | `signoff/lilbeat.toml`, seq_tb | RTL in Icarus | met |
 | sequencer outputs unknown after reset | 0 | 0 | no corner | `signoff/lilbeat.toml`, seq_reset | RTL in Icarus | met |
 | routed sequencer: setup slack, hold slack, violations | 0 ns, 0 ns, 0 | 30514 ns, 0.127 ns, 0 | slow and fast Liberty, 5 % derate | `signoff/lilbeat.toml`, seq_flow | routed | met |
-| Verilog-A model against the transistors, integrated noise | 1.5 dB | 0.13 (slow) to 0.19 | fast | `signoff/lilbeat.toml`, model | model and transistors (op-amps extracted) | met |
-| the model's integrated input noise | 2.0 uVrms | 1.32 (slow) to 1.69 | fast | `signoff/lilbeat.toml`, model | model | met (project row) |
+| Verilog-A model against the transistors, integrated noise | 1.5 dB | 0.13 (slow) to 0.16 | fast | `signoff/lilbeat.toml`, model | model and transistors (op-amps extracted) | met |
+| the model's integrated input noise | 2.0 uVrms | 1.32 (slow) to 1.52 | fast | `signoff/lilbeat.toml`, model | model | met (project row) |
 
 The small-signal benches (ia_ac, noise, stability) run `.ac` and `.noise` after a transient
 operating point, which leaves a small error in ngspice's npn13G2 (0.23 % on the gain and 0.7 %
-on the noise in one run at tt). The awake supply current has 1.4 uA of margin at tt.
+on the noise in one run at tt). The awake supply current has 1.9 uA of margin at tt.
 
 ## Power-down and wake-up
 

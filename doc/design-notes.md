@@ -170,6 +170,20 @@ source nodes NBP and NBD were held only by leakage in power-down, the pattern th
 operating points before. Each now has a power-down switch to AVSS, and samples 1 to 10 all give
 a figure again (77.7 dB worst).
 
+With the switches, the next whole run lost the power-down operating point at fast in every deck
+that starts from it (powerdown, noise, ia_ac and the model's transistor run): dynamic and true
+gmin stepping and source stepping failed, then the transient fallback stopped. The same deck
+without the two switches converged by true gmin stepping, so the solution was marginal before.
+The fixture now gives Newton each op-amp's power-down values of VBP, VBD, VBNC, NBP and NBD as a
+`.nodeset` (the same cure as for the level shifters, design review R16), and that deck converges
+with the switches in place.
+
+The switches also settled the awake state. The noise bench takes it from a 200 us transient after
+power-down. Run by hand at tt with 600 us instead, the op-amp without the switches read 1.749
+uVrms against 1.536 after 200 us, most of the change in the summing mirror's output half, so that
+state was still drifting. With the switches the figure is the same to five digits after 200 and
+after 600 us at every corner: 1.4286 (tt), 1.3429 (slow) and 1.5447 uVrms (fast).
+
 ### Shared bias of an op-amp that is off
 A3 is off through the bias phase while VSW and VCQ are live. Its power-down switches then drew
 228 to 258 uA through QS's cascode and emitter switch, and pulled P3 to about 0.3 V (design
