@@ -82,55 +82,6 @@ def cap(drawing, name, device):
 
 
 # ---------------------------------------------------------------------------------------------
-# rows
-
-def build_rows(drawing, devices, table):
-    counts = {}
-    for _, entries in table:
-        for entry in entries:
-            if isinstance(entry, str) and entry != "dummy":
-                counts[entry] = counts.get(entry, 0) + 1
-    missing = [n for n in devices if n not in counts]
-    unknown = [n for n in counts if n not in devices]
-    if missing or unknown:
-        raise SystemExit(f"placement table: not placed {missing}, not in the netlist {unknown}")
-
-    rows = []
-    for row_name, entries in table:
-        pieces, x, previous = [], 0.0, None
-        for entry in entries:
-            if not isinstance(entry, str):
-                x += entry
-                continue
-            device = devices.get(entry)
-            if entry == "dummy":
-                piece = kit.npn(drawing, "dummy", ["AVSS"] * 3)
-            elif device["kind"] in ("nmos", "pmos"):
-                piece = kit.mos(drawing, entry, device, counts[entry], fingers={})
-            elif device["kind"] == "npn":
-                piece = kit.npn(drawing, entry, device["nets"],
-                                int(device["params"].get("Nx", "1")))
-            elif device["kind"] == "cap":
-                piece = cap(drawing, entry, device)
-            else:
-                piece = kit.resistor(drawing, entry, device)
-            x1, _, x2, _ = piece.outline()
-            if previous is not None:
-                x += max(GAP[piece.kind], GAP[previous.kind])
-            piece.x = x - x1
-            x += x2 - x1
-            pieces.append(piece)
-            previous = piece
-        row = {"name": row_name, "pieces": pieces, "width": x, "shapes": [], "taps": [],
-               "pins": []}
-        kit.add_wells(drawing, row)
-        kinds = {p.kind for p in pieces}
-        row["kind"] = "n" if kinds & {"nmos", "npn"} else "p" if "pmos" in kinds else "r"
-        rows.append(row)
-    return rows
-
-
-# ---------------------------------------------------------------------------------------------
 # cell
 
 def build(name):
@@ -140,55 +91,25 @@ def build(name):
     drawing = kit.Drawing(top=name)
 
     print(f"placing {len(devices)} devices from {os.path.relpath(netlist, ROOT)}")
-    rows = build_rows(drawing, devices, plan["rows"])
+    rows = kit.build_rows(drawing, devices, plan["rows"], fingers={}, gap=GAP, draw_cap=cap)
     channels = kit.plan_channels(rows)
     kit.stack(rows, channels)
 
     # Spines at the left edge: nets in more than one channel, and every port.
-    seen, spine_order = {}, []
-    for channel in channels:
-        for net in channel["ys"]:
-            seen[net] = seen.get(net, 0) + 1
-            if net not in spine_order:
-                spine_order.append(net)
-    spine_order = [n for n in spine_order if seen[n] > 1 or n in plan["ports"]]
-    spine_order += [n for n in plan["ports"] if n not in spine_order]
+    spine_order, _ = kit.spine_nets(channels, [], plan["ports"], right_side=[])
     spines = {n: 0.5 + k * kit.SPINE for k, n in enumerate(spine_order)}
     x_rows = len(spines) * kit.SPINE + SPINE_EDGE
     width = max(r["width"] for r in rows)
 
     # place devices, wells and taps
-    for row in rows:
-        for piece in row["pieces"]:
-            drawing.place(piece.cell, x_rows + piece.x, row["y"])
-            for layer, x1, y1, x2, y2 in piece.shapes:
-                drawing.add(layer, x_rows + piece.x + x1, row["y"] + y1,
-                            x_rows + piece.x + x2, row["y"] + y2)
-        for layer, x1, y1, x2, y2 in row["shapes"]:
-            drawing.add(layer, x_rows + x1, row["y"] + y1, x_rows + x2, row["y"] + y2)
-        for tap, x, y in row["taps"]:
-            drawing.place(tap, x_rows + x, row["y"] + y)
+    kit.place_rows(drawing, rows, x_rows)
 
     # wire tracks, stubs and ties
     kit.wire(drawing, rows, channels, x_rows, spines)
     kit.ties(drawing, channels, 0.0, x_rows + width)
 
     # spines, port spines down to the bottom edge with their labels
-    for net, x in spines.items():
-        ys = []
-        for channel in channels:
-            found = channel["ys"].get(net)
-            if isinstance(found, dict):
-                ys += list(found.values())
-            elif found is not None:
-                ys.append(found)
-        if net in plan["ports"]:
-            ys.append(0.0)
-        drawing.add("Metal2", x - kit.WIRE / 2, min(ys) - 0.11, x + kit.WIRE / 2, max(ys) + 0.11)
-        if net in plan["ports"]:
-            drawing.add("Metal2.pin", x - kit.WIRE / 2, -0.11, x + kit.WIRE / 2, 1.0)
-            text = db.Text(net, db.Trans(kit.um(x), kit.um(0.4)))
-            drawing.top.shapes(drawing.layers["Metal2.text"]).insert(text)
+    kit.draw_spines(drawing, spines, channels, plan["ports"])
 
     box_all = drawing.top.bbox()
     print(f"cell {name} {box_all.width() / 1000:.1f} x {box_all.height() / 1000:.1f} um, "

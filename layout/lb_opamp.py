@@ -267,19 +267,21 @@ def resistor(drawing, name, device):
 # ---------------------------------------------------------------------------------------------
 # rows, wells and ties
 
-def build_rows(drawing, devices):
+def build_rows(drawing, devices, table=ROWS, fingers=FINGERS, gap=GAP, draw_cap=None):
+    # Caps are placed in rows only where a draw_cap is given; the op-amp draws its own blocks.
     counts = {}
-    for _, entries in ROWS:
+    for _, entries in table:
         for entry in entries:
             if isinstance(entry, str) and entry != "dummy":
                 counts[entry] = counts.get(entry, 0) + 1
-    missing = [n for n, d in devices.items() if d["kind"] != "cap" and n not in counts]
+    missing = [n for n, d in devices.items()
+               if (draw_cap or d["kind"] != "cap") and n not in counts]
     unknown = [n for n in counts if n not in devices]
     if missing or unknown:
         raise SystemExit(f"placement table: not placed {missing}, not in the netlist {unknown}")
 
     rows = []
-    for row_name, entries in ROWS:
+    for row_name, entries in table:
         pieces, x, previous = [], 0.0, None
         for entry in entries:
             if not isinstance(entry, str):
@@ -290,15 +292,17 @@ def build_rows(drawing, devices):
             else:
                 device = devices[entry]
                 if device["kind"] in ("nmos", "pmos"):
-                    piece = mos(drawing, entry, device, counts[entry])
+                    piece = mos(drawing, entry, device, counts[entry], fingers)
                 elif device["kind"] == "npn":
                     piece = npn(drawing, entry, device["nets"],
                                 int(device["params"].get("Nx", "1")))
+                elif device["kind"] == "cap":
+                    piece = draw_cap(drawing, entry, device)
                 else:
                     piece = resistor(drawing, entry, device)
             x1, _, x2, _ = piece.outline()
             if previous is not None:
-                x += GAP[piece.kind]
+                x += max(gap[piece.kind], gap[previous.kind])
                 if piece.kind == "pmos" and previous.well != piece.well:
                     x += WELL_GAP + 4.5
             piece.x = x - x1
@@ -312,6 +316,39 @@ def build_rows(drawing, devices):
         row["kind"] = "n" if kinds & {"nmos", "npn"} else "p" if "pmos" in kinds else "r"
         rows.append(row)
     return rows
+
+
+def place_rows(drawing, rows, x0):
+    for row in rows:
+        for piece in row["pieces"]:
+            drawing.place(piece.cell, x0 + piece.x, row["y"])
+            for layer, x1, y1, x2, y2 in piece.shapes:
+                drawing.add(layer, x0 + piece.x + x1, row["y"] + y1, x0 + piece.x + x2,
+                            row["y"] + y2)
+        for layer, x1, y1, x2, y2 in row["shapes"]:
+            drawing.add(layer, x0 + x1, row["y"] + y1, x0 + x2, row["y"] + y2)
+        for tap, x, y in row["taps"]:
+            drawing.place(tap, x0 + x, row["y"] + y)
+
+
+def draw_spines(drawing, spines, channels, ports, reach=None):
+    # Each spine runs over every track of its net; a port's spine goes on down to its label at
+    # the bottom edge.
+    for net, x in spines.items():
+        ys = list((reach or {}).get(net, []))
+        for channel in channels:
+            found = channel["ys"].get(net)
+            if isinstance(found, dict):
+                ys += list(found.values())
+            elif found is not None:
+                ys.append(found)
+        if net in ports:
+            ys.append(0.0)
+        drawing.add("Metal2", x - WIRE / 2, min(ys) - 0.11, x + WIRE / 2, max(ys) + 0.11)
+        if net in ports:
+            drawing.add("Metal2.pin", x - WIRE / 2, -0.11, x + WIRE / 2, 1.0)
+            text = db.Text(net, db.Trans(um(x), um(0.4)))
+            drawing.top.shapes(drawing.layers["Metal2.text"]).insert(text)
 
 
 def add_wells(drawing, row):
@@ -411,19 +448,19 @@ def stack(rows, channels):
 # ---------------------------------------------------------------------------------------------
 # wiring: Metal2 stubs from pins to tracks, Metal1 tracks, Metal2 spines at the edges
 
-def spine_nets(channels, caps):
+def spine_nets(channels, caps, ports=PORTS, right_side=RIGHT):
     seen, order = {}, []
     for channel in channels:
         for net in channel["ys"]:
             seen[net] = seen.get(net, 0) + 1
             if net not in order:
                 order.append(net)
-    wanted = [n for n in order if seen[n] > 1 or n in PORTS]
+    wanted = [n for n in order if seen[n] > 1 or n in ports]
     for block in caps:
         wanted += [n for n in block["nets"] if n not in wanted]
-    wanted += [n for n in PORTS if n not in wanted]
-    left = [n for n in wanted if n not in RIGHT]
-    right = [n for n in RIGHT if n in wanted]
+    wanted += [n for n in ports if n not in wanted]
+    left = [n for n in wanted if n not in right_side]
+    right = [n for n in right_side if n in wanted]
     return left, right
 
 
@@ -563,17 +600,7 @@ def build():
     spines.update({n: x_right + k * SPINE for k, n in enumerate(right)})
 
     # place devices, wells and taps
-    for row in rows:
-        x0 = x_rows
-        for piece in row["pieces"]:
-            drawing.place(piece.cell, x0 + piece.x, row["y"])
-            for layer, x1, y1, x2, y2 in piece.shapes:
-                drawing.add(layer, x0 + piece.x + x1, row["y"] + y1, x0 + piece.x + x2,
-                            row["y"] + y2)
-        for layer, x1, y1, x2, y2 in row["shapes"]:
-            drawing.add(layer, x0 + x1, row["y"] + y1, x0 + x2, row["y"] + y2)
-        for tap, x, y in row["taps"]:
-            drawing.place(tap, x0 + x, row["y"] + y)
+    place_rows(drawing, rows, x_rows)
 
     # wire tracks, stubs and ties
     wire(drawing, rows, channels, x_rows, spines)
@@ -587,18 +614,7 @@ def build():
         reach.setdefault(net, []).append(y)
 
     # spines, port spines down to the bottom edge with their labels
-    for net, x in spines.items():
-        ys = reach.get(net, [])
-        for channel in channels:
-            found = channel["ys"].get(net)
-            ys += list(found.values()) if isinstance(found, dict) else [] if found is None else [found]
-        if net in PORTS:
-            ys.append(0.0)
-        drawing.add("Metal2", x - WIRE / 2, min(ys) - 0.11, x + WIRE / 2, max(ys) + 0.11)
-        if net in PORTS:
-            drawing.add("Metal2.pin", x - WIRE / 2, -0.11, x + WIRE / 2, 1.0)
-            text = db.Text(net, db.Trans(um(x), um(0.4)))
-            drawing.top.shapes(drawing.layers["Metal2.text"]).insert(text)
+    draw_spines(drawing, spines, channels, PORTS, reach)
 
     box_all = drawing.top.bbox()
     print(f"cell {box_all.width() / 1000:.1f} x {box_all.height() / 1000:.1f} um, "

@@ -93,7 +93,7 @@ view column calls this "op-amps extracted". Rows that are not met are listed in
 | figure | limit | value | worst corner | run (configuration, bench) | view | status |
 |---|---|---|---|---|---|---|
 | gain from a 10 Hz transient | 4.95 to 5.05 | 5.000 | tt (only) | `signoff/lilbeat.toml`, ia_tran | op-amps extracted | met |
-| gain at 10 Hz | 4.9 to 5.1 | 5.0001 to 5.0003 | fast | `signoff/lilbeat.toml`, ia_ac | op-amps extracted | met |
+| gain at 10 Hz | 4.9 to 5.1 | 5.0001 | every corner | `signoff/lilbeat.toml`, ia_ac | op-amps extracted | met |
 | gain at ff, 85 C, 3.0 V, 2 ms after EN | 4.9 to 5.1 | 5.000 | fast, 3.0 V | `signoff/lilbeat.toml`, wake | op-amps extracted | met (project row) |
 | input noise, 0.5 to 150 Hz | 2.0 uVrms | 1.34 (slow) to 1.54 | fast | `signoff/lilbeat.toml`, noise | op-amps extracted | met |
 | input noise, stretch | 1.0 uVrms | 1.34 (slow) to 1.54 | fast | `signoff/lilbeat.toml`, noise | op-amps extracted | not met (stretch, gates nothing) |
@@ -107,7 +107,7 @@ view column calls this "op-amps extracted". Rows that are not met are listed in
 | VALID after EN | 1 ms | 0.795 | every corner | `signoff/lilbeat.toml`, wake | op-amps extracted | met |
 | OUT settling at VALID | 5 mV | 0.0001 | fast | `signoff/lilbeat.toml`, wake | op-amps extracted | met |
 | largest VCE over power-down and wake-up | 1.3 V | 1.07 (fast) to 1.12 | slow | `signoff/lilbeat.toml`, wake | op-amps extracted | met |
-| wake order: summing mirror biased before the folding sources | lead of 0 us | 2.70 (fast) to 7.01 us | fast | `signoff/lilbeat.toml`, wake | op-amps extracted | met (project row) |
+| wake order: summing mirror biased before the folding sources | at least 0 us | 2.70 (fast) to 7.01 us | fast | `signoff/lilbeat.toml`, wake | op-amps extracted | met (project row) |
 | AVDD current in the bias phase | 90 uA | 45.5 (slow) to 80.4 | fast | `signoff/lilbeat.toml`, wake | op-amps extracted | met |
 | PTAT start-up | 200 us | 1.13 (fast) to 1.58 | slow | `signoff/lilbeat.toml`, startup | op-amps extracted | met |
 | PTAT start-up at ff, 85 C, 3.0 V | 200 us | 0.748 | fast, 3.0 V | `signoff/lilbeat.toml`, startup | op-amps extracted | met (project row) |
