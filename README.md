@@ -68,7 +68,7 @@ open row.
 | supply current, awake | 90 uA | 88.1 | tt (only) | `signoff/lilbeat.toml`, supply | op-amps extracted | met |
 | power-down current at 85 C | 200 nA | 7.2 (slow) to 22.9 | fast | `signoff/lilbeat.toml`, powerdown | op-amps extracted | met |
 | AVDD current after either supply ramp | 200 nA | 6.6 (slow) to 23.1 | fast | `signoff/lilbeat.toml`, ramps | op-amps extracted | met |
-| phase margin of the drawn op-amp as a follower | 55 deg | 64.4 to 66.7 | fast | `signoff/lb_opamp.toml`, opamp_loop | op-amp and bias extracted | met |
+| phase margin of the drawn op-amp as a follower | 55 deg | 64.5 to 66.7 | fast | `signoff/lb_opamp.toml`, opamp_loop | op-amp and bias extracted | met |
 | sequencer bench failures | 0 | 0 (482 checks) | no corner | `signoff/lilbeat.toml`, seq_tb | RTL in Icarus | met |
 | sequencer outputs unknown after reset | 0 | 0 | no corner | `signoff/lilbeat.toml`, seq_reset | RTL in Icarus | met |
 | routed sequencer: setup slack, hold slack, violations | 0 ns, 0 ns, 0 | 30514 ns, 0.127 ns, 0 | slow and fast Liberty, 5 % derate | `signoff/lilbeat.toml`, seq_flow | routed | met |
