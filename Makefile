@@ -81,19 +81,14 @@ rules: $(DRAWN:%=$(BUILD)/gds/%.gds)
 $(BUILD)/gds/lb_opamp.gds: layout/lb_opamp.py src/lb_opamp.sp
 	$(PYTHON_EXE) layout/lb_opamp.py
 
-# The extraction drops the schematic's selft=0 on the npn13G2, and the model's self-heating
-# limiter returns NaN at zero current (every device in power-down, and the dummies), so the
-# netlist that the benches simulate gets it back.
-$(BUILD)/netlist/lb_opamp.spice: $(BUILD)/gds/lb_opamp.gds tools/npn_selft.py layout/lb_opamp_extract.toml
-	signoff extract layout/lb_opamp_extract.toml lb_opamp
-	mkdir -p $(BUILD)/netlist
-	$(PYTHON) tools/npn_selft.py $(BUILD)/extracted/lb_opamp.spice $@
-
 # both bias cells come from one script, which draws with the op-amp script's functions
 $(BIAS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: layout/lb_bias.py layout/lb_opamp.py src/%.sp
 	$(PYTHON_EXE) layout/lb_bias.py $*
 
-$(BIAS:%=$(BUILD)/netlist/%.spice): $(BUILD)/netlist/%.spice: $(BUILD)/gds/%.gds tools/npn_selft.py layout/lb_bias_extract.toml
-	signoff extract layout/lb_bias_extract.toml $*
+# The extraction drops the schematic's selft=0 on the npn13G2, and the model's self-heating
+# limiter returns NaN at zero current (every device in power-down, and the dummies), so the
+# netlist that the benches simulate gets it back.
+$(DRAWN:%=$(BUILD)/netlist/%.spice): $(BUILD)/netlist/%.spice: $(BUILD)/gds/%.gds tools/npn_selft.py layout/extract.toml
+	signoff extract layout/extract.toml $*
 	mkdir -p $(BUILD)/netlist
 	$(PYTHON) tools/npn_selft.py $(BUILD)/extracted/$*.spice $@

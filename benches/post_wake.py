@@ -55,11 +55,12 @@ def main():
     # degeneration rppd, from AVDD to SFDA, SFDB, SFLA or SFLB)
     leads = []
     for opamp, enable in (("xa1", "enh"), ("xa2", "enh"), ("xa3", "relh")):
-        node = lambda name: np.real(plot[f"xcore.{opamp}.{name}"])
         start = measure.crossing(time, np.real(plot[f"xcore.{enable}"]),
                                  float(np.real(plot["avdd"][-1])) / 2, "rise", after=t_en)
-        t_mirror = measure.move_time(time, node("vbnc"), 0.9, start, time[-1])
-        t_fold = min(measure.move_time(time, node(source), 0.1, start, time[-1])
+        t_mirror = measure.move_time(time, np.real(plot[f"xcore.{opamp}.vbnc"]), 0.9, start,
+                                     time[-1])
+        t_fold = min(measure.move_time(time, np.real(plot[f"xcore.{opamp}.{source}"]), 0.1, start,
+                                       time[-1])
                      for source in ("sfda", "sfdb", "sfla", "sflb"))
         leads.append(t_fold - t_mirror)
         print(f"{opamp.upper()}: VBNC at 90 % {1e6 * (t_mirror - start):.2f} us after its "
