@@ -12,45 +12,43 @@ VZ inns cm dc 0
 VBEN bias_en 0 {dvdd}
 VREL rel 0 {dvdd}
 
-* start Newton powered down
-* Y of each level shifter is low when its output is high, and Newton starts every node at 0 V, so
-* without these nodesets it starts awake with A1 and A2 in closed loops and fails (design review R16).
+* start the level shifters powered down
+* The operating-point transient starts from the nodesets. Y of each level shifter is low when
+* its output is high, so these start both shifters off, as before a wake (design review R16).
 .nodeset v(xcore.xlsb.y)={vdd} v(xcore.xlsr.y)={vdd} v(xcore.xlsb.x)=0 v(xcore.xlsr.x)=0
 .nodeset v(xcore.enh)=0 v(xcore.enhb)={vdd} v(xcore.relh)=0 v(xcore.relhb)={vdd}
 
 .control
 set num_threads=1
 
-* settle powered down, then wake
-* Newton and gmin stepping fail on the awake amplifier, and a transient from 0 V with every
-* source on at once ends in NaN at some corners, so the awake operating point comes from a
-* 200 us transient that starts from the power-down solution, as the amplifier wakes.
-alter vben dc = 0
-alter vrel dc = 0
-optran 1 1 1 0.1u 200u 0
-op
-let dv = @vdvdd[dc]
-alter vben dc = $&dv
-alter vrel dc = $&dv
+* settle awake through a transient
+* Newton and gmin stepping fail on the awake amplifier, so each operating point comes from a
+* 200 us transient in steps of at most 0.1 us. ngspice runs that transient again from the
+* nodesets for every analysis, whatever ran before, so each noise run keeps its own operating
+* point (keepopinfo) for its check instead of paying for a separate op.
+option keepopinfo
 optran 0 0 0 0.1u 200u 0
 
 * mid-supply common mode
-op
+noise v(out) vd lin 300 0.5 150 1
+let vin = 1e6 * inoise_total
+set vin_mid = "$&vin"
+write noise_mid.raw
+setplot previous
+write noise_density.raw
+let f_first = frequency[0]
+let f_last = frequency[length(frequency) - 1]
+set band_low = "$&f_first"
+set band_high = "$&f_last"
+setplot previous
 let offset_mv = 1000 * (v(out) - v(ref))
 echo "out_offset_mv = $&offset_mv"
 if abs(offset_mv) < 100
-  noise v(out) vd lin 300 0.5 150 1
-  write noise_mid.raw
-  let vin = 1e6 * inoise_total
-  echo "vin_rms_uv = $&vin"
-  setplot previous
-  write noise_density.raw
-  let f_first = frequency[0]
-  let f_last = frequency[length(frequency) - 1]
-  echo "band_low_hz = $&f_first"
-  echo "band_high_hz = $&f_last"
+  echo "vin_rms_uv = $vin_mid"
+  echo "band_low_hz = $band_low"
+  echo "band_high_hz = $band_high"
 else
-  echo "error: amplifier not at its operating point"
+  echo "error: amplifier not at its operating point, OUT - REF = $&offset_mv mV"
 end
 
 * common mode near ground
@@ -69,5 +67,22 @@ foreach cm 0.1 0.2 0
 end
 setplot const
 echo "vin_rms_low_cm_uv = $&worst"
+
+* common mode 0.8 V, below the handover
+* Run last, because each operating-point transient keeps a trace of the analysis before it
+* (0.02 % of the noise at CM 0.1 V), and this point must not move the ones near ground.
+alter vcm dc = 0.8
+noise v(out) vd lin 300 0.5 150
+let vin = 1e6 * inoise_total
+set vin_cm08 = "$&vin"
+setplot previous
+setplot previous
+let offset_mv = 1000 * (v(out) - v(ref))
+echo "out_offset_cm08_mv = $&offset_mv"
+if abs(offset_mv) < 100
+  echo "vin_rms_cm08_uv = $vin_cm08"
+else
+  echo "error: amplifier not at its operating point at CM 0.8 V, OUT - REF = $&offset_mv mV"
+end
 .endc
 .end

@@ -26,18 +26,21 @@ CLOAD out 0 2p
 .control
 set num_threads=1
 * Newton and gmin stepping fail on the awake op-amp in a closed loop, so the operating point
-* comes from a 200 us transient from the DC sources in steps of at most 0.1 us.
+* comes from a 200 us transient from the DC sources in steps of at most 0.1 us. ngspice runs
+* that transient again for every ac run, so the offset is read from the first run's own
+* operating point (keepopinfo) instead of a separate op.
+option keepopinfo
 optran 0 0 0 0.1u 200u 0
 set wr_singlescale
 set wr_vecnames
-op
-let offset_mv = 1000 * (v(out) - v(mid))
-echo "out_offset_mv = $&offset_mv"
 
 * inject a voltage
 alter @vinj[acmag] = 1
 ac dec 40 10 100meg
 wrdata loop_v.dat v(out) v(inn)
+setplot previous
+let offset_mv = 1000 * (v(out) - v(mid))
+echo "out_offset_mv = $&offset_mv"
 
 * inject a current
 alter @vinj[acmag] = 0

@@ -15,12 +15,10 @@ F_LOW, F_HIGH = 0.5, 150.0
 def device_totals(plot):
     """Integrated input noise of each device (its sub-sources folded in), in V rms."""
     entries = {}
-    for key in plot.keys():
+    for index, key in enumerate(plot.keys()):
         if key.startswith("inoise_total_"):
-            entries[key[len("inoise_total_"):]] = float(np.real(plot[key][0]))
-    # a device entry is one that does not extend another entry with a noise-source suffix
-    return {name: value for name, value in entries.items()
-            if not any(name.startswith(other + "_") for other in entries if other != name)}
+            entries[key[len("inoise_total_"):]] = float(np.real(plot.data[0, index]))
+    return measure.leaf_totals(entries)
 
 
 def rppd_flicker(folder, density):
@@ -45,8 +43,6 @@ def main():
     totals = raw.read_one(os.path.join(folder, "noise_mid.raw"))
     total = float(np.real(totals["inoise_total"][0]))
     devices = device_totals(totals)
-    if not devices:
-        raise measure.MeasureError("noise_mid.raw holds no per-device totals")
     ranked = sorted(devices.items(), key=lambda item: item[1], reverse=True)
     print(f"total {1e6 * total:.3f} uVrms; largest contributors:")
     for name, value in ranked[:5]:

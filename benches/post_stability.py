@@ -19,12 +19,27 @@ def weighted_sum(values, path, terms):
     return sum(sign * benchdata.column(values, name, path) for name, sign in terms)
 
 
-def read_run(folder, name, kind):
+# A1 and A2 broken together, in phase and in antiphase, as sums of their single runs
+TOGETHER = {"cm": 1, "dm": -1}
+
+
+def read_file(folder, name, kind):
     path = os.path.join(folder, f"stab_{name}_{kind}.dat")
     freq, values = benchdata.read_table(path)
     if abs(freq[0] / F_START - 1) > 1e-6 or abs(freq[-1] / F_STOP - 1) > 1e-6:
         raise benchdata.BenchDataError(f"{path}: sweep {freq[0]} to {freq[-1]} Hz, not the full one")
     return freq, values, path
+
+
+def read_run(folder, name, kind):
+    if name not in TOGETHER:
+        return read_file(folder, name, kind)
+    freq, first, path_1 = read_file(folder, "a1", kind)
+    freq_2, second, path_2 = read_file(folder, "a2", kind)
+    if len(freq) != len(freq_2) or np.any(np.abs(freq / freq_2 - 1) > 1e-9):
+        raise benchdata.BenchDataError(f"{path_1} and {path_2} have different sweeps")
+    path = f"{path_1} {'+' if TOGETHER[name] > 0 else '-'} {path_2}"
+    return freq, benchdata.superpose(first, second, TOGETHER[name], path), path
 
 
 def loop(folder, name, members):

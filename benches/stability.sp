@@ -42,79 +42,53 @@ RLOAD a3o 0 1meg
 
 .control
 set num_threads=1
-* Newton and gmin stepping fail on the op-amps' closed common-mode loops, so the operating
-* point comes from a 200 us transient from the DC sources, in steps of at most 0.1 us (ngspice's
-* default of 10 us ends unsettled, and 0.2 us steps stall in the PTAT start-up).
-optran 0 0 0 0.1u 200u 0
 set wr_singlescale
 set wr_vecnames
-op
-let offset_mv = 1000 * (v(a3o) - v(ref))
-echo "out_offset_mv = $&offset_mv"
+
+* settle through a transient
+* Newton and gmin stepping fail on the op-amps' closed common-mode loops, so the operating
+* point comes from a 200 us transient from the DC sources, in steps of at most 0.1 us (ngspice's
+* default of 10 us ends unsettled, and 0.2 us steps stall in the PTAT start-up). ngspice runs
+* that transient again for every ac run, so the offset is read from the first run's own
+* operating point (keepopinfo) instead of a separate op.
+option keepopinfo
+optran 0 0 0 0.1u 200u 0
 
 * Each analysis starts from an empty plot list and writes its own file. A failed analysis then
 * leaves no vectors to write, wrdata stops with an error, and no earlier result is reused.
+* The breaks of A1 and A2 together are not run: the small-signal circuit is linear, so the post
+* script takes the common-mode and differential runs as the sum and the difference of A1's and
+* A2's own, and each of those also writes the other op-amp's nodes. That saves four operating
+* points.
 
 * A1 alone, voltage then current
 destroy all
 alter @vinj1[acmag] = 1
 ac dec 40 10 100meg
-wrdata stab_a1_v.dat v(a1o) v(o1x) v(inp) v(fb1)
+wrdata stab_a1_v.dat v(a1o) v(o1x) v(inp) v(fb1) v(a2o) v(o2x)
+setplot previous
+let offset_mv = 1000 * (v(a3o) - v(ref))
+echo "out_offset_mv = $&offset_mv"
 destroy all
 alter @vinj1[acmag] = 0
 alter @iinj1[acmag] = 1
 ac dec 40 10 100meg
-wrdata stab_a1_i.dat i(vinj1) i(vsns1)
+wrdata stab_a1_i.dat i(vinj1) i(vsns1) i(vinj2) i(vsns2)
 
 * A2 alone
 destroy all
 alter @iinj1[acmag] = 0
 alter @vinj2[acmag] = 1
 ac dec 40 10 100meg
-wrdata stab_a2_v.dat v(a2o) v(o2x) v(inn) v(fb2)
+wrdata stab_a2_v.dat v(a2o) v(o2x) v(inn) v(fb2) v(a1o) v(o1x)
 destroy all
 alter @vinj2[acmag] = 0
 alter @iinj2[acmag] = 1
 ac dec 40 10 100meg
-wrdata stab_a2_i.dat i(vinj2) i(vsns2)
-
-* break A1 and A2 together in common mode
-* Probing one op-amp alone hides the common-mode loop that A1 and A2 close through RG.
-destroy all
-alter @iinj2[acmag] = 0
-alter @vinj1[acmag] = 1
-alter @vinj2[acmag] = 1
-ac dec 40 10 100meg
-wrdata stab_cm_v.dat v(a1o) v(a2o) v(o1x) v(o2x)
-destroy all
-alter @vinj1[acmag] = 0
-alter @vinj2[acmag] = 0
-alter @iinj1[acmag] = 1
-alter @iinj2[acmag] = 1
-ac dec 40 10 100meg
-wrdata stab_cm_i.dat i(vinj1) i(vinj2) i(vsns1) i(vsns2)
-
-* A1 and A2 in differential mode
-destroy all
-alter @iinj1[acmag] = 0
-alter @iinj2[acmag] = 0
-alter @vinj1[acmag] = 1
-alter @vinj2[acmag] = 1
-alter @vinj2[acphase] = 180
-ac dec 40 10 100meg
-wrdata stab_dm_v.dat v(a1o) v(a2o) v(o1x) v(o2x)
-destroy all
-alter @vinj1[acmag] = 0
-alter @vinj2[acmag] = 0
-alter @iinj1[acmag] = 1
-alter @iinj2[acmag] = 1
-alter @iinj2[acphase] = 180
-ac dec 40 10 100meg
-wrdata stab_dm_i.dat i(vinj1) i(vinj2) i(vsns1) i(vsns2)
+wrdata stab_a2_i.dat i(vinj2) i(vsns2) i(vinj1) i(vsns1)
 
 * A3
 destroy all
-alter @iinj1[acmag] = 0
 alter @iinj2[acmag] = 0
 alter @vinj3[acmag] = 1
 ac dec 40 10 100meg

@@ -10,9 +10,9 @@ VDN inns cm 0
 VBEN bias_en 0 {dvdd}
 VREL rel 0 {dvdd}
 
-* start Newton powered down
-* Y of each level shifter is low when its output is high, and Newton starts every node at 0 V, so
-* without these nodesets it starts awake with A1 and A2 in closed loops and fails (design review R16).
+* start the level shifters powered down
+* The operating-point transient starts from the nodesets. Y of each level shifter is low when
+* its output is high, so these start both shifters off, as before a wake (design review R16).
 .nodeset v(xcore.xlsb.y)={vdd} v(xcore.xlsr.y)={vdd} v(xcore.xlsb.x)=0 v(xcore.xlsr.x)=0
 .nodeset v(xcore.enh)=0 v(xcore.enhb)={vdd} v(xcore.relh)=0 v(xcore.relhb)={vdd}
 
@@ -20,17 +20,9 @@ VREL rel 0 {dvdd}
 .control
 set num_threads=1
 
-* settle powered down, then wake
-* Newton and gmin stepping fail on the awake amplifier, and a transient from 0 V with every
-* source on at once ends in NaN at some corners, so the awake operating point comes from a
-* 200 us transient that starts from the power-down solution, as the amplifier wakes.
-alter vben dc = 0
-alter vrel dc = 0
-optran 1 1 1 0.1u 200u 0
-op
-let dv = @vdvdd[dc]
-alter vben dc = $&dv
-alter vrel dc = $&dv
+* settle awake through a transient
+* Newton and gmin stepping fail on the awake amplifier, so the operating point comes from a
+* 200 us transient in steps of at most 0.1 us.
 optran 0 0 0 0.1u 200u 0
 tran 10u 2m 0 10u
 meas tran iavdd avg i(vavdd) from=1m to=2m

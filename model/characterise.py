@@ -66,19 +66,24 @@ let ipd_na = -1e9 * (i(vavdd) + i(vdvdd))
 echo "transistor_ipd_na = $&ipd_na"
 
 * wake through a transient, as the noise bench does
+* ngspice runs that transient again from the nodesets for every analysis, so the ac run keeps its
+* own operating point (keepopinfo) for the current and offset instead of paying for a separate op.
 let dv = @vdvdd[dc]
 alter vben dc = $&dv
 alter vrel dc = $&dv
+option keepopinfo
 optran 0 0 0 0.1u 200u 0
-op
+
+* differential response
+ac dec 10 1 10meg
+write {folder}/transistor_ac.raw v(out) v(ref)
+setplot previous
 let idd_ua = -1e6 * i(vavdd)
 let offset_mv = 1000 * (v(out) - v(ref))
 echo "transistor_idd_ua = $&idd_ua"
 echo "transistor_offset_mv = $&offset_mv"
 
-* differential response and input noise
-ac dec 10 1 10meg
-write {folder}/transistor_ac.raw v(out) v(ref)
+* input noise
 noise v(out) vd lin 300 {f_low} {f_high}
 let total_uv = 1e6 * inoise_total
 echo "transistor_inoise_total_uv = $&total_uv"

@@ -220,3 +220,28 @@ def test_slope_bad_input_fails():
         measure.slope(x, bad, 1.2, 2.0)
     with pytest.raises(MeasureError):
         measure.steepest_slope(x, y, 1.2, 2.0, 1.5)
+
+
+def test_leaf_totals_keeps_devices_and_drops_their_sources():
+    entries = {
+        "n.xa1.x7.nsg13_hv_pmos": 2.0e-7,
+        "n.xa1.x7.nsg13_hv_pmos_flicker": 1.9e-7,
+        "n.xa1.x7.nsg13_hv_pmos_thermal": 0.5e-7,
+        "xa1.xr1": 3.0e-8,
+        "xa1.xr1_thermal": 3.0e-8,
+        "q.xa1.xq1_ib": 1.0e-8,
+    }
+    leaves = measure.leaf_totals(entries)
+    assert leaves == {"n.xa1.x7.nsg13_hv_pmos": 2.0e-7, "xa1.xr1": 3.0e-8, "q.xa1.xq1_ib": 1.0e-8}
+
+
+def test_leaf_totals_does_not_depend_on_order():
+    entries = {"m2_id": 1.0, "m2": 2.0, "m10": 3.0, "m10_id": 4.0, "m1": 5.0}
+    forward = measure.leaf_totals(entries)
+    backward = measure.leaf_totals(dict(reversed(list(entries.items()))))
+    assert forward == backward == {"m2": 2.0, "m10": 3.0, "m1": 5.0}
+
+
+def test_leaf_totals_fails_without_entries():
+    with pytest.raises(MeasureError):
+        measure.leaf_totals({})

@@ -82,22 +82,34 @@ FREQ = np.logspace(1, 8, 57)
 
 
 def _write_loops(folder, gains):
-    """Tv = Ti = 2 T + 1 gives back T from the double injection."""
-    members = {"a1": [1], "a2": [2], "a3": [3], "cm": [1, 2], "dm": [1, 2]}
-    for name, gain in gains.items():
-        ratio = 2 * gain + 1
-        # a two-op-amp loop puts half of each sum on either member (dm: sign flipped on A2)
-        share = 1 / len(members[name])
-        sign = {1: 1, 2: -1 if name == "dm" else 1, 3: 1}
-        names_v, names_i, volts, amps = ["frequency"], ["frequency"], [FREQ], [FREQ]
-        for k in members[name]:
-            names_v += [f"v(a{k}o)", {1: "v(o1x)", 2: "v(o2x)", 3: "v(outx)"}[k]]
-            volts += [-ratio * share * sign[k], np.ones_like(FREQ) * share * sign[k]]
-            names_i += [f"i(vinj{k})", f"i(vsns{k})"]
-            amps += [ratio * share * sign[k], np.ones_like(FREQ) * share * sign[k]]
+    """Tv = Ti = 2 T + 1 gives back T from the double injection.
+
+    The loops of A1 and A2 together are the sum and the difference of their single runs, so
+    A1's run also carries the other op-amp's columns that make those come out as asked.
+    """
+    ratio = {name: 2 * gain + 1 for name, gain in gains.items()}
+    own = ratio["a1"] + ratio["a2"]
+    cm, dm = ratio["cm"], ratio["dm"]
+    if np.allclose(cm, dm):
+        node = back = np.zeros_like(FREQ) + 0j
+    else:
+        node = 2 * (own - cm - dm) / (cm - dm)
+        back = node
+    cross = {"v": (-cm * (2 + node) + own, node), "i": (cm * (2 + back) - own, back)}
+    for name, k in (("a1", 1), ("a2", 2), ("a3", 3)):
+        node_name = {1: "v(o1x)", 2: "v(o2x)", 3: "v(outx)"}
+        names_v, volts = ["frequency", f"v(a{k}o)", node_name[k]], [FREQ, -ratio[name], np.ones_like(FREQ)]
+        names_i, amps = ["frequency", f"i(vinj{k})", f"i(vsns{k})"], [FREQ, ratio[name], np.ones_like(FREQ)]
+        if k in (1, 2):
+            other = 3 - k
+            scale = 1 if k == 1 else 0
+            names_v += [f"v(a{other}o)", node_name[other]]
+            volts += [scale * cross["v"][0], scale * cross["v"][1]]
+            names_i += [f"i(vinj{other})", f"i(vsns{other})"]
+            amps += [scale * cross["i"][0], scale * cross["i"][1]]
         for kind, names, columns in (("v", names_v, volts), ("i", names_i, amps)):
-            rows = [[f] + sum(([complex(c[k]).real, complex(c[k]).imag] for c in columns[1:]), [])
-                    for k, f in enumerate(columns[0])]
+            rows = [[f] + sum(([complex(c[j]).real, complex(c[j]).imag] for c in columns[1:]), [])
+                    for j, f in enumerate(columns[0])]
             _table(folder / f"stab_{name}_{kind}.dat", names, rows, paired=True)
 
 

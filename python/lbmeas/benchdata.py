@@ -59,6 +59,23 @@ def column(values, name, path="table"):
     raise BenchDataError(f"{path}: no column {name}")
 
 
+def superpose(first, second, sign, path="tables"):
+    """The table of two injections at once, from the tables of each alone (a linear circuit).
+
+    Each vector that both tables hold becomes first + sign * second; sign is 1 for two in-phase
+    injections and -1 where the second is inverted.
+    """
+    if sign not in (1, -1):
+        raise BenchDataError(f"{path}: sign must be 1 or -1, not {sign!r}")
+    shared = [name for name in first if name in second]
+    if not shared:
+        raise BenchDataError(f"{path}: the two tables share no vector")
+    for name in shared:
+        if np.shape(first[name]) != np.shape(second[name]):
+            raise BenchDataError(f"{path}: {name} has {len(first[name])} and {len(second[name])} points")
+    return {name: first[name] + sign * second[name] for name in shared}
+
+
 def run(main):
     """Run a post script's main; any failure prints an error and gives exit status 1."""
     try:

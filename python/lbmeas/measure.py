@@ -231,6 +231,22 @@ def worst(values, names, pick="max"):
     return float(values[i]), names[i]
 
 
+def leaf_totals(entries):
+    """The entries of ngspice's per-device noise totals that belong to whole devices.
+
+    ngspice names a device's total NAME and each of its sources NAME_SOURCE, so an entry is a
+    device unless cutting it at one of its underscores gives another entry's name.
+    """
+    if not entries:
+        raise MeasureError("no per-device noise totals")
+    leaves = {}
+    for name, value in entries.items():
+        cuts = [i for i, letter in enumerate(name) if letter == "_"]
+        if not any(name[:i] in entries for i in cuts):
+            leaves[name] = value
+    return leaves
+
+
 def flicker_power(freq, density_sq, f_low, f_high):
     """Integrated 1/f part of a noise power density, from f_low to f_high.
 

@@ -15,6 +15,7 @@ class Plot:
         self.flags = flags
         self.names = names
         self.data = data
+        self._keys = None
 
     @property
     def scale(self):
@@ -35,7 +36,10 @@ class Plot:
         return self.data[:, index[key]]
 
     def _index(self):
-        return {_key(name): i for i, name in enumerate(self.names)}
+        # build the index once: a noise plot holds tens of thousands of vectors
+        if self._keys is None:
+            self._keys = {_key(name): i for i, name in enumerate(self.names)}
+        return self._keys
 
 
 def _key(name):
