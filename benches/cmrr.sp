@@ -24,9 +24,11 @@ set num_threads=1
 
 * settle awake through a transient
 * Newton and gmin stepping fail on the awake amplifier, so the operating points of the transient
-* and of the ac run each come from a 200 us transient in steps of at most 0.1 us. ngspice runs
-* that transient again from the nodesets for every analysis, whatever ran before.
-optran 0 0 0 0.1u 200u 0
+* and of the ac run each come from a 100 us transient in steps of at most 0.1 us. ngspice runs
+* that transient again from the nodesets for every analysis. By 100 us OUT is within 2 uV of
+* where 200 us would leave it, the 50 Hz transient settles for another 10 ms, and the last step,
+* whose C/h the npn13G2 keep in .ac, is the same.
+optran 0 0 0 0.1u 100u 0
 
 * common-mode gain from a 50 Hz transient, not from .ac
 * After a transient operating point, ngspice's .ac keeps each npn13G2 junction's C/h from the last

@@ -23,11 +23,12 @@ set num_threads=1
 
 * settle awake through a transient
 * Newton and gmin stepping fail on the awake amplifier, so the operating point comes from a
-* 200 us transient in steps of at most 0.1 us. ngspice runs that transient again from the
-* nodesets for every analysis, whatever ran before, so the ac run keeps its own operating point
-* (keepopinfo) for the check instead of paying for a separate op.
+* 100 us transient in steps of at most 0.1 us. OUT is then within 2 uV of where 200 us would
+* leave it, and the last step, whose C/h the npn13G2 keep in .ac, is the same.
+* ngspice runs that transient again from the nodesets for every analysis, so the ac run keeps
+* its own operating point (keepopinfo) for the check instead of paying for a separate op.
 option keepopinfo
-optran 0 0 0 0.1u 200u 0
+optran 0 0 0 0.1u 100u 0
 
 * gain and phase at 10 Hz
 ac lin 1 10 10

@@ -24,8 +24,9 @@ set num_threads=1
 
 * settle awake through a transient
 * Newton and gmin stepping fail on the awake amplifier, so the operating point comes from a
-* 200 us transient in steps of at most 0.1 us.
-optran 0 0 0 0.1u 200u 0
+* 100 us transient in steps of at most 0.1 us. The transient after it settles for milliseconds
+* before anything is measured.
+optran 0 0 0 0.1u 100u 0
 set wr_singlescale
 set wr_vecnames
 tran 50u 250m 0 100u

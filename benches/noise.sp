@@ -23,9 +23,11 @@ set num_threads=1
 
 * settle awake through a transient
 * Newton and gmin stepping fail on the awake amplifier, so each operating point comes from a
-* 200 us transient in steps of at most 0.1 us. ngspice runs that transient again from the
-* nodesets for every analysis, whatever ran before, so each noise run keeps its own operating
-* point (keepopinfo) for its check instead of paying for a separate op.
+* 200 us transient in steps of at most 0.1 us. The other benches stop at 100 us, but the points
+* near ground settle slowly: at the slow corner 100 us moved the noise at CM 0 V from 4637 to
+* 480 uVrms. ngspice runs that transient again from the nodesets for every analysis, so each
+* noise run keeps its own operating point (keepopinfo) for its check instead of paying for a
+* separate op.
 option keepopinfo
 optran 0 0 0 0.1u 200u 0
 

@@ -26,11 +26,11 @@ CLOAD out 0 2p
 .control
 set num_threads=1
 * Newton and gmin stepping fail on the awake op-amp in a closed loop, so the operating point
-* comes from a 200 us transient from the DC sources in steps of at most 0.1 us. ngspice runs
-* that transient again for every ac run, so the offset is read from the first run's own
-* operating point (keepopinfo) instead of a separate op.
+* comes from a 100 us transient from the DC sources in steps of at most 0.1 us. That leaves OUT
+* within 1 uV of where 200 us would, with the same last step, whose C/h the npn13G2 keep in .ac. ngspice runs that transient again for every ac run, so the offset is read
+* from the first run's own operating point (keepopinfo) instead of a separate op.
 option keepopinfo
-optran 0 0 0 0.1u 200u 0
+optran 0 0 0 0.1u 100u 0
 set wr_singlescale
 set wr_vecnames
 

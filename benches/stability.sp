@@ -47,12 +47,13 @@ set wr_vecnames
 
 * settle through a transient
 * Newton and gmin stepping fail on the op-amps' closed common-mode loops, so the operating
-* point comes from a 200 us transient from the DC sources, in steps of at most 0.1 us (ngspice's
-* default of 10 us ends unsettled, and 0.2 us steps stall in the PTAT start-up). ngspice runs
-* that transient again for every ac run, so the offset is read from the first run's own
-* operating point (keepopinfo) instead of a separate op.
+* point comes from a 100 us transient from the DC sources, in steps of at most 0.1 us (ngspice's
+* default of 10 us ends unsettled, and 0.2 us steps stall in the PTAT start-up). 100 us leaves
+* A3's output within 2 uV of where 200 us would, with the same last step, whose C/h the npn13G2
+* keep in .ac. ngspice runs that transient again for every ac run, so the offset is read from
+* the first run's own operating point (keepopinfo) instead of a separate op.
 option keepopinfo
-optran 0 0 0 0.1u 200u 0
+optran 0 0 0 0.1u 100u 0
 
 * Each analysis starts from an empty plot list and writes its own file. A failed analysis then
 * leaves no vectors to write, wrdata stops with an error, and no earlier result is reused.

@@ -22,8 +22,9 @@ set num_threads=1
 
 * settle awake through a transient
 * Newton and gmin stepping fail on the awake amplifier, so the operating point comes from a
-* 200 us transient in steps of at most 0.1 us.
-optran 0 0 0 0.1u 200u 0
+* 100 us transient in steps of at most 0.1 us. The transient after it settles for milliseconds
+* before anything is measured.
+optran 0 0 0 0.1u 100u 0
 tran 10u 2m 0 10u
 meas tran iavdd avg i(vavdd) from=1m to=2m
 meas tran idvdd avg i(vdvdd) from=1m to=2m

@@ -65,14 +65,16 @@ op
 let ipd_na = -1e9 * (i(vavdd) + i(vdvdd))
 echo "transistor_ipd_na = $&ipd_na"
 
-* wake through a transient, as the noise bench does
-* ngspice runs that transient again from the nodesets for every analysis, so the ac run keeps its
-* own operating point (keepopinfo) for the current and offset instead of paying for a separate op.
+* wake through a transient
+* 100 us, where the noise bench takes 200 us for its points near ground; at mid-supply the two
+* agree to 1e-5 of the supply current and the noise. ngspice runs that transient again from the
+* nodesets for every analysis, so the ac run keeps its own operating point (keepopinfo) for the
+* current and offset instead of paying for a separate op.
 let dv = @vdvdd[dc]
 alter vben dc = $&dv
 alter vrel dc = $&dv
 option keepopinfo
-optran 0 0 0 0.1u 200u 0
+optran 0 0 0 0.1u 100u 0
 
 * differential response
 ac dec 10 1 10meg
