@@ -396,6 +396,23 @@ equal in A1 and A2. The ia_ac, noise, stability and gm_flat benches also run `.a
 an `optran` operating point, so their small-signal figures carry the same false conductances.
 Their size there is not yet assessed.
 
+### CMRR at a tighter simulator tolerance
+At reltol 1e-4 the voltage tolerance on OUT (about 1.65 V) is near 165 uV, more than the
+roughly 100 uV of 50 Hz output that the worst samples are judged on. The three worst samples of
+a whole run of commit a871526 (1, 17 and 21) were run again by hand from their run folders with
+only reltol changed to 1e-6.
+
+| sample | cm_gain, 1e-4 | cm_gain, 1e-6 | diff_gain, 1e-4 | diff_gain, 1e-6 | CMRR, 1e-4 | CMRR, 1e-6 |
+|---|---|---|---|---|---|---|
+| 1 | 740.555e-6 | 740.557e-6 | 5.00143 | 5.00208 | 76.5907 dB | 76.5918 dB |
+| 17 | 713.258e-6 | 713.259e-6 | 5.00140 | 4.99808 | 76.9169 dB | 76.9111 dB |
+| 21 | 696.444e-6 | 696.447e-6 | 5.00371 | 5.00021 | 77.1281 dB | 77.1220 dB |
+
+The figures agree within 0.01 dB, well inside the 1 dB that would call for a tighter bench. The
+common-mode gain is a Fourier integral over a whole period, so the tolerance of each point
+averages out, and the small change comes from the differential gain. Each run at 1e-6 took
+about 280 CPU-s, roughly four times a run at 1e-4, so the bench keeps 1e-4.
+
 ## Crossings
 
 Each block's shortest bench was run once, outside CI, at the crossings of the specification's
@@ -506,6 +523,15 @@ Both cells passed DRC, LVS and `make rules` at their first build, and the op-amp
 
 The phase margin of the fully extracted loop is 66.2 deg at tt, 66.6 at slow and 63.9 at fast,
 within 0.4 deg of the figures with the schematic bias.
+
+### Bias fault: the patched PTAT generator against its old layout
+Once the macro's benches simulated lb_ptat extracted, the planted fault that draws the PTAT
+generator's op-amp outputs at half width gave no figure at all. The patch changed the schematic,
+but the copy kept the extracted netlist of the unpatched layout, so signoff refused it as no
+extraction of the cell and the row ran nowhere. The fault now rebuilds the drawn cells
+(`make -s layout`) after the patch. The layout script reads the schematic, so the patched cell is
+drawn and extracted again, and the model's noise reads 2.05 to 3.73 uVrms, past the 2.0 uVrms row
+at every corner.
 
 ## Benches
 
