@@ -109,14 +109,20 @@ XQL2B FLB BLN TL AVSS npn13G2 Nx=1 selft=0
 
 * level shifters, 1 uA each: VLS = VSG + I R, 1.13 to 1.14 V at tt, slow and fast; the PTAT
 * current times rppd rises hot while VSG falls
-XMFS1 BLP VBQ AVDD AVDD sg13_hv_pmos w=8u l=16u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u   ; area: its 1/f flows through XRLS1
+* Below the handover the source's noise current flows through XRLS1 into the lower pair's base,
+* so each source copies the degenerated VBP reference (IR 0.255 V) at twice its length and width.
+* Undegenerated 8u/16u on VBQ gave 27 uVrms at CM 0.8 V, tt, where the follower's own 1/f came
+* next: 10u/10u followers gave 6.4 uVrms each in one op-amp.
+XMFS1 BLP VBP SFS1 AVDD sg13_hv_pmos w=32u l=64u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u
+XRFS1 AVDD SFS1 AVSS rppd w=3u l=144.24u b=19   ; 255 kOhm
 XRLS1 BLP XLP AVSS rppd w=1u l=141.61u b=5   ; 220 kOhm
-XMLS1 AVSS INP XLP XLP sg13_hv_pmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u   ; gate area for 1/f at low CM
+XMLS1 AVSS INP XLP XLP sg13_hv_pmos w=40u l=40u ng=1 as=11.6p ad=11.6p ps=80.58u pd=80.58u   ; gate area for 1/f at low CM
 * clamp: a second follower from VCLG on the same source, so BLP <= about AVDD - 0.4 V
 XMLC1 AVSS VCLG XLP XLP sg13_hv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMFS2 BLN VBQ AVDD AVDD sg13_hv_pmos w=8u l=16u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMFS2 BLN VBP SFS2 AVDD sg13_hv_pmos w=32u l=64u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u
+XRFS2 AVDD SFS2 AVSS rppd w=3u l=144.24u b=19
 XRLS2 BLN XLN AVSS rppd w=1u l=141.61u b=5
-XMLS2 AVSS INB XLN XLN sg13_hv_pmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+XMLS2 AVSS INB XLN XLN sg13_hv_pmos w=40u l=40u ng=1 as=11.6p ad=11.6p ps=80.58u pd=80.58u
 XMLC2 AVSS VCLG XLN XLN sg13_hv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * clamp reference: VCLG = AVDD - 0.4 V - I R - VSG, made like the shifter at half current
 XRCL  AVDD CL1 AVSS rhigh w=1u l=146.59u b=3
@@ -247,6 +253,16 @@ XMNA2 NA1 NA1 AVSS AVSS sg13_hv_nmos w=0.4u l=5u ng=1 as=0.12p ad=0.12p ps=1.38u
 XMPA2 PA1 PA1 AVDD AVDD sg13_hv_pmos w=1.2u l=1u ng=1 as=0.35p ad=0.35p ps=2.98u pd=2.98u
 XMPA1 VBPAB VBPAB PA1 PA1 sg13_hv_pmos w=16u l=1u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
 
+* output gate clamp
+* With the output at AVSS the loop drives GN towards AVDD, and the direct cascode's drain drags
+* its folding node with it (2.4 V of VCE at tt). XMGS compares GN with the cascode gate VGD,
+* which follows T, and a 20 nA sink holds GX low until GN nears the folding node. XMGC then sinks
+* the excess, so no folding node passes T + 1.25 V (at slow, the highest). A single PMOS from GN
+* had to sit so close to GN's level at CM 0.8 V that its leakage took the first stage's gain.
+XMGS  GX VGD GN GN sg13_hv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; W/L a 48th of a cascode's
+XMGB  GX IB AVSS AVSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u   ; 20 nA, as the keeper
+XMGC  GN GX AVSS AVSS sg13_hv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+
 * output, about 5 uA
 * Both run in strong inversion for gate drive: the class-AB stack needs VSG 0.75 V at fast above
 * GP, and the summing mirror needs GN at 1.0 V or more below it.
@@ -313,6 +329,8 @@ XDN18 XGL ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58
 XDN19 GTL ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 * QS's collector to AVSS: with QS and its cascode both off it has no other DC path
 XDN15 CS ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* the clamp's sense node to AVSS, since its sink is off
+XDN25 GX ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 * the folding references' sink nodes to AVSS: their cascodes and sinks are both off
 XDN23 NBP ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XDN24 NBD ENHB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
