@@ -11,7 +11,7 @@ PLOT_RUNS ?= build/signoff/lilbeat
 BUILD := build
 RTL_SRC := rtl/lb_seq.sv rtl/lb_seq_cosim.sv
 
-.PHONY: all rtl signoff sim test clean layout gds rules model ecg seq-tb seq-reset seq-flow plots
+.PHONY: all rtl signoff sim test clean layout gds rules model ecg seq-tb seq-reset seq-flow plots noise-cm
 
 all: rtl layout model
 
@@ -48,6 +48,11 @@ seq-flow:
 # datasheet plots from the run folders of a sign-off, at one corner
 plots: $(BUILD)/gds/lb_opamp.gds
 	$(PYTHON) doc/plots.py $(PLOT_RUNS) --corner $(CORNER)
+
+# input noise against common mode at tt for the datasheet, op-amps extracted (not in CI, about
+# 16 noise runs)
+noise-cm: rtl layout
+	$(PYTHON) tools/noise_cm.py
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
