@@ -25,31 +25,33 @@ ROWS = [
                  "DP16", "DP9", "DP11", "DP12", "DP10", "SPW", "SPQ", "TGP2", "TGP1"]),
     ("nswitch", ["DN1", "DN2", "DN3", "DN4", "DN5", "DN6", "DN7", "DN8", "DN9", "DN10", "DN11",
                  "DN12", "DN20", "DN13", "DN16", "DN17", "DN18", "DN19", "DN15", "DN14",
-                 "DN21", "DN22", "DN23", "DN24", "SNW", "SNQ", "TGN2", "TGN1"]),
+                 "DN21", "DN22", "DN23", "DN24", "DN25", "SNW", "SNQ", "TGN2", "TGN1"]),
     ("nbias", ["MGX4", "MRN1", "MRN2", "MBD1", "MT1", "MBP1", "MSC", "MSL", "MSB", "MB1", "MT2",
                "MB2", "MSPC", "MBQ", "MSA1", "MT3", "MSA2", "MBP2", "MBD2", "MGY4"]),
-    ("nmisc", ["MKP", "MES", "MQC", "MBPC", "MNCD", "MBDC", "MNA1", "MNA2", "MFN",
-               "MMC1", "MMC2", "MNO"]),
+    ("nmisc", ["MKP", "MGB", "MES", "MQC", "MBPC", "MNCD", "MBDC", "MNA1", "MNA2", "MFN",
+               "MMC1", "MMC2", "MGC", "MNO"]),
     ("mirror0", ["MM1", "MM2", "MM2", "MM1"]),
     ("mirror1", ["MM2", "MM1", "MM1", "MM2"]),
     ("quad0", ["dummy"] * 4 + [6] + ["dummy"] * 4),
     ("quad1", ["dummy", "QD1A", "QD2A", "dummy", 6, "dummy", "QL1A", "QL2A", "dummy", 6, "QS"]),
     ("quad2", ["dummy", "QD2B", "QD1B", "dummy", 6, "dummy", "QL2B", "QL1B", "dummy"]),
     ("quad3", ["dummy"] * 4 + [6] + ["dummy"] * 4),
-    ("pfloat", ["MLS1", "MLC1", "MLS2", "MLC2", "MHC1", "MHC2", "MCL", "MFP", "MPA1", "MCP1",
-                "MCP2", "MCB"]),
+    ("pfollow", ["MLS1", "MLS2"]),
+    ("pfloat", ["MLC1", "MLC2", "MHC1", "MHC2", "MCL", "MFP", "MPA1", "MCP1", "MCP2", "MCB",
+                "MGS"]),
     ("pshift", ["MGX1", "MGX2", "MGX3", "MGY1", "MGY2", "MGY3", "MGD1", "MGD2", "MGL1",
                 "MGL2"]),
-    ("pbias", ["MPQ", "MRP1", "MRP2", "MFS1", "MFS2", "MGD", "MGL", "MGX", "MGY", "MHP", "MNC",
-               "MNA", "MPA2", "MPR1", "MPR2", "MPO"]),
+    ("pbias", ["MPQ", "MRP1", "MRP2", "MGD", "MGL", "MGX", "MGY", "MHP", "MNC", "MNA", "MPA2",
+               "MPR1", "MPR2", "MPO"]),
     ("pcasc", ["MCDA", "MCDB", "MCLB", "MCLA", "MAC1", "MAC2"]),
     ("pclass", ["MAB1", "MAB2", "MAR", "MAB2", "MAB1"]),
     ("pfoldd0", ["MFDA", "MFDB", "MFDB", "MFDA"]),
     ("pfoldd1", ["MFDB", "MFDA", "MFDA", "MFDB"]),
     ("pfold", ["MPD", "MPB", "MFLA", "MFLB", "MFLB", "MFLA"]),
-    ("res0", ["RFDA", "RFDB", "RFLB", "RFLA", "RPB", "RM1", "RM2", "RNC", "RNH"]),
+    ("pshifter", ["MFS1", "MFS2"]),
+    ("res0", ["RFDA", "RFDB", "RFLB", "RFLA", "RPB", "RM1", "RM2", "RNC", "RNH", "RFS1"]),
     ("res1", ["RAB1", "RAR1", "RAR2", "RAB2", "RLS1", "RLS2", "RCL2", "RCL", "RCP", "RCPL",
-              "RPC", "RZ1", "RZ2", "RPD"]),
+              "RPC", "RZ1", "RZ2", "RPD", "RFS2"]),
 ]
 
 # Fingers of each drawn piece, where the netlist's ng would leave a device too tall for its
@@ -57,7 +59,8 @@ ROWS = [
 FINGERS = {"MCDA": 6, "MCDB": 6, "MCLA": 6, "MCLB": 6, "MGD1": 4, "MGD2": 2, "MGL1": 4,
            "MGL2": 2, "MCP2": 2, "MPA1": 2, "MAB1": 3, "MAB2": 3, "MAR": 3,
            "MAC1": 4, "MAC2": 4, "MPR2": 2, "MMC1": 2, "MMC2": 2, "TGP1": 2, "TGN1": 2,
-           "MQC": 2, "MCB": 3, "MFDA": 4, "MFDB": 4, "MPD": 8}
+           "MQC": 2, "MCB": 3, "MFDA": 4, "MFDB": 4, "MPD": 8, "MLS1": 4, "MLS2": 4,
+           "MFS1": 2, "MFS2": 2}
 
 # Miller caps from the bottom right, each block a 2 x 2 grid with joined plates
 CAPS = [["CC2A", "CC2B", "CC2C", "CC2D"], ["CC1A", "CC1B", "CC1C", "CC1D"]]
