@@ -257,11 +257,12 @@ XMPA1 VBPAB VBPAB PA1 PA1 sg13_hv_pmos w=16u l=1u ng=1 as=4.64p ad=4.64p ps=32.5
 * With the output at AVSS the loop drives GN towards AVDD, and the direct cascode's drain drags
 * its folding node with it (2.4 V of VCE at tt). XMGS compares GN with the cascode gate VGD,
 * which follows T, and a 100 nA sink holds GX low until GN nears the folding node. XMGC then
-* sinks the excess, so no folding node passes T + 1.25 V (at slow, the highest). A single PMOS
-* from GN had to sit so close to GN's level at CM 0.8 V that its leakage took the first stage's
-* gain. A 20 nA sink left GX charged for 35 us after a start from 0 V at slow, and the
-* operating-point transient then ended with OUT still slewing.
-XMGS  GX VGD GN GN sg13_hv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; W/L a 48th of a cascode's
+* sinks the excess, so no folding node passes about T + 1.25 V (at slow, the highest). XMGS runs
+* at a cascode's current density, so it trips where the cascode leaves saturation at every corner.
+* A single PMOS from GN had to sit so close to GN's level at CM 0.8 V that its leakage took the
+* first stage's gain. A 20 nA sink left GX charged for 35 us after a start from 0 V at slow, and
+* the operating-point transient then ended with OUT still slewing.
+XMGS  GX VGD GN GN sg13_hv_pmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u   ; a cascode's density at 100 nA
 XMGB  GX IB AVSS AVSS sg13_hv_nmos w=0.5u l=10u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u   ; about 100 nA
 XMGC  GN GX AVSS AVSS sg13_hv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
