@@ -49,8 +49,8 @@ seq-flow:
 plots: $(BUILD)/gds/lb_opamp.gds
 	$(PYTHON) doc/plots.py $(PLOT_RUNS) --corner $(CORNER)
 
-# input noise against common mode at tt for the datasheet, op-amps extracted (not in CI, about
-# 16 noise runs)
+# input noise against common mode at tt for the datasheet, op-amps extracted (not in CI, 11 noise
+# runs)
 noise-cm: rtl layout
 	$(PYTHON) tools/noise_cm.py
 

@@ -21,7 +21,7 @@ VREL rel 0 {dvdd}
 * common-mode points from 0.2 V to AVDD - 0.2 V
 .csparam cm_low=0.2
 .csparam cm_high={vdd-0.2}
-.csparam cm_step=0.2
+.csparam cm_step=0.3
 
 .control
 set num_threads=1

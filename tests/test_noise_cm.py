@@ -72,10 +72,10 @@ def _folder(tmp_path, vdd, cms):
 
 
 def test_tool_measures_a_whole_sweep_and_refuses_a_short_one(tmp_path):
-    cms = [round(0.2 + 0.2 * k, 1) for k in range(15)] + [3.1]
+    cms = [round(0.2 + 0.3 * k, 1) for k in range(10)] + [3.1]
     points, vdd = noise_cm.measure(_folder(tmp_path, 3.3, cms))
     assert vdd == 3.3
-    assert len(points) == 16
+    assert len(points) == 11
     assert points[-1] == (3.1, 4.1, 0.1)
     with pytest.raises(MeasureError):
         noise_cm.measure(_folder(tmp_path, 3.3, cms[:-1]))

@@ -18,7 +18,7 @@ CONFIG = "build/noise_cm/noise_cm.toml"
 BENCH = "noise_cm"
 CSV = "doc/lb_noise_cm.csv"
 PNG = "doc/lb_noise_cm.png"
-LOW, STEP, EDGE = 0.2, 0.2, 0.2
+LOW, STEP, EDGE = 0.2, 0.3, 0.2
 LIMITS = {"noise row, 2.0 uVrms": 2.0, "CM 0.8 V row, 3.0 uVrms": 3.0}
 
 
