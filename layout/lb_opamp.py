@@ -36,9 +36,8 @@ ROWS = [
     ("quad1", ["dummy", "QD1A", "QD2A", "dummy", 6, "dummy", "QL1A", "QL2A", "dummy", 6, "QS"]),
     ("quad2", ["dummy", "QD2B", "QD1B", "dummy", 6, "dummy", "QL2B", "QL1B", "dummy"]),
     ("quad3", ["dummy"] * 4 + [6] + ["dummy"] * 4),
-    ("pfollow", ["MLS1", "MLS2"]),
-    ("pfloat", ["MLC1", "MLC2", "MHC1", "MHC2", "MCL", "MFP", "MPA1", "MCP1", "MCP2", "MCB",
-                "MGS"]),
+    ("pfloat", ["MLS1", "MLC1", "MLS2", "MLC2", "MHC1", "MHC2", "MCL", "MFP", "MPA1", "MCP1",
+                "MCP2", "MCB", "MGS"]),
     ("pshift", ["MGX1", "MGX2", "MGX3", "MGY1", "MGY2", "MGY3", "MGD1", "MGD2", "MGL1",
                 "MGL2"]),
     ("pbias", ["MPQ", "MRP1", "MRP2", "MGD", "MGL", "MGX", "MGY", "MHP", "MNC", "MNA", "MPA2",
@@ -59,8 +58,7 @@ ROWS = [
 FINGERS = {"MCDA": 6, "MCDB": 6, "MCLA": 6, "MCLB": 6, "MGD1": 4, "MGD2": 2, "MGL1": 4,
            "MGL2": 2, "MCP2": 2, "MPA1": 2, "MAB1": 3, "MAB2": 3, "MAR": 3,
            "MAC1": 4, "MAC2": 4, "MPR2": 2, "MMC1": 2, "MMC2": 2, "TGP1": 2, "TGN1": 2,
-           "MQC": 2, "MCB": 3, "MFDA": 4, "MFDB": 4, "MPD": 8, "MLS1": 4, "MLS2": 4,
-           "MFS1": 2, "MFS2": 2}
+           "MQC": 2, "MCB": 3, "MFDA": 4, "MFDB": 4, "MPD": 8, "MFS1": 2, "MFS2": 2}
 
 # Miller caps from the bottom right, each block a 2 x 2 grid with joined plates
 CAPS = [["CC2A", "CC2B", "CC2C", "CC2D"], ["CC1A", "CC1B", "CC1C", "CC1D"]]
