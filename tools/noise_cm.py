@@ -44,7 +44,7 @@ def measure(folder):
     return points, vdd
 
 
-def plot(points, path):
+def plot(points, path, where="tt, AVDD 3.3 V"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -57,7 +57,7 @@ def plot(points, path):
         axes.axhline(level, color="tab:red", linestyle=style, label=label)
     axes.set_xlabel("input common mode (V)")
     axes.set_ylabel("input-referred noise (uVrms)")
-    axes.set_title("Lilbeat input noise against common mode, tt, 3.3 V, 27 C")
+    axes.set_title(f"Lilbeat input noise against common mode, {where}")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
@@ -96,7 +96,7 @@ def main():
     with open(os.path.join(ROOT, CSV), "w") as handle:
         handle.write(noisecm.csv_text(points, notes))
     print(f"wrote {CSV}")
-    plot(points, os.path.join(ROOT, PNG))
+    plot(points, os.path.join(ROOT, PNG), f"{args.corner}, AVDD {vdd} V")
     print(f"wrote {PNG}")
     return 0
 
