@@ -113,7 +113,7 @@ XQL2B FLB BLN TL AVSS npn13G2 Nx=1 selft=0
 * so each source copies the degenerated VBP reference (IR 0.255 V) at twice its length and width.
 * Undegenerated 8u/16u on VBQ gave 27 uVrms at CM 0.8 V, tt. The followers' own 1/f comes next
 * (6.4 uVrms each in one op-amp), but their gate sits on INP and INB: at 40u/40u the idle,
-* clamped follower loaded A1's feedback node, and A1's phase margin fell from 63 to 57 degrees.
+* clamped follower loaded A1's feedback node, and A1's phase margin fell from 64 to 57 degrees.
 XMFS1 BLP VBP SFS1 AVDD sg13_hv_pmos w=32u l=64u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u
 XRFS1 AVDD SFS1 AVSS rppd w=3u l=144.24u b=19   ; 255 kOhm
 XRLS1 BLP XLP AVSS rppd w=1u l=141.61u b=5   ; 220 kOhm
