@@ -4,10 +4,11 @@ Lilbeat common-mode rejection at 50 Hz
 .include $ROOT/benches/fixture_ia.inc
 
 * differential source on each side, common-mode source below both
+* The 10 mV differential step comes after the common-mode window.
 VCMDC cmdc 0 {vdd/2}
-VCMAC cm cmdc dc 0 ac 0 sin(0 0.1 50)
-VDP inps cm dc 0 ac 0.5
-VDN inns cm dc 0 ac 0.5 180
+VCMAC cm cmdc sin(0 0.1 50)
+VDP inps cm pwl(0 0 30m 0 30.01m 5m)
+VDN inns cm pwl(0 0 30m 0 30.01m -5m)
 
 * awake and released
 VBEN bias_en 0 {dvdd}
@@ -23,11 +24,9 @@ VREL rel 0 {dvdd}
 set num_threads=1
 
 * settle awake through a transient
-* Newton and gmin stepping fail on the awake amplifier, so the operating points of the transient
-* and of the ac run each come from a 100 us transient in steps of at most 0.1 us. ngspice runs
-* that transient again from the nodesets for every analysis. By 100 us OUT is within 2 uV of
-* where 200 us would leave it, the 50 Hz transient settles for another 10 ms, and the last step,
-* whose C/h the npn13G2 keep in .ac, is the same.
+* Newton and gmin stepping fail on the awake amplifier, so the operating point comes from a
+* 100 us transient in steps of at most 0.1 us. OUT is then within 2 uV of where 200 us would
+* leave it. At 50 us it is still up to 2.2 mV short, so the transient is not cut further.
 optran 0 0 0 0.1u 100u 0
 
 * common-mode gain from a 50 Hz transient, not from .ac
@@ -36,7 +35,7 @@ optran 0 0 0 0.1u 100u 0
 * device that carries 1 pA. That moved A1's error by up to 3.6 mV per volt of CM in .ac, where a
 * transient finds 3 uV/V, so the CM tone runs in the time domain: 100 mV at 50 Hz, one period to
 * settle, one period measured.
-tran 50u 30m 0 50u
+tran 50u 32m 0 50u
 let w = 2 * pi * 50
 let out_ref = v(out) - v(ref)
 let e1 = v(inp) - v(xcore.fb1)
@@ -54,6 +53,8 @@ meas tran e1_s integ e1_sin from=10m to=30m
 meas tran e1_c integ e1_cos from=10m to=30m
 meas tran e2_s integ e2_sin from=10m to=30m
 meas tran e2_c integ e2_cos from=10m to=30m
+meas tran out_before avg out_ref from=11m to=12m
+meas tran out_after avg out_ref from=31m to=32m
 let offset_mv = 1000 * offset
 echo "out_offset_mv = $&offset_mv"
 
@@ -68,21 +69,20 @@ let a1_slope = 1000 * scale * sqrt(e1_s^2 + e1_c^2)
 let a2_slope = 1000 * scale * sqrt(e2_s^2 + e2_c^2)
 let opamp_cm = 5 * scale * sqrt((e1_s - e2_s)^2 + (e1_c - e2_c)^2)
 let network_cm = scale * sqrt((out_s + 5 * (e1_s - e2_s))^2 + (out_c + 5 * (e1_c - e2_c))^2)
-set cm_gain = $&acm
-set opamp_cm = $&opamp_cm
-set network_cm = $&network_cm
 echo "cm_gain = $&acm"
 echo "a1_offset_slope_mv_per_v = $&a1_slope"
 echo "a2_offset_slope_mv_per_v = $&a2_slope"
 
+* differential gain from the step
+* The closed loop is flat to about 23 kHz, so the step's gain is the gain at 50 Hz. Both averages
+* are taken exactly one period of the CM tone apart, so its ripple drops out of the difference.
+let ad = (out_after - out_before) / 10m
+echo "diff_gain = $&ad"
+
 if abs(offset_mv) < 300
-  * differential gain at 50 Hz
-  ac lin 1 50 50
-  let ad = mag(v(out))
-  echo "diff_gain = $&ad"
-  let cmrr = 20 * log10(ad / $cm_gain)
-  let opamp_db = 20 * log10(ad / $opamp_cm)
-  let network_db = 20 * log10(ad / $network_cm)
+  let cmrr = 20 * log10(abs(ad) / acm)
+  let opamp_db = 20 * log10(abs(ad) / opamp_cm)
+  let network_db = 20 * log10(abs(ad) / network_cm)
   echo "cmrr_50hz_db = $&cmrr"
   echo "cmrr_opamps_db = $&opamp_db"
   echo "cmrr_network_db = $&network_db"
