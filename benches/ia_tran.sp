@@ -29,7 +29,11 @@ set num_threads=1
 optran 0 0 0 0.1u 100u 0
 set wr_singlescale
 set wr_vecnames
-tran 50u 250m 0 100u
+
+* 200 steps a period of the 10 Hz sine
+* The closed loop follows the input quasi-statically, so 500 us steps give the same gain as 100 us
+* steps (4.9999862 at tt) for a fifth of the points.
+tran 50u 250m 0 500u
 wrdata ia_tran.dat v(inps) v(inns) v(out) v(ref)
 .endc
 .end
