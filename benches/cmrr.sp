@@ -53,8 +53,8 @@ meas tran e1_s integ e1_sin from=10m to=30m
 meas tran e1_c integ e1_cos from=10m to=30m
 meas tran e2_s integ e2_sin from=10m to=30m
 meas tran e2_c integ e2_cos from=10m to=30m
-meas tran out_before avg out_ref from=11m to=12m
-meas tran out_after avg out_ref from=31m to=32m
+meas tran out_before integ out_ref from=11m to=12m
+meas tran out_after integ out_ref from=31m to=32m
 let offset_mv = 1000 * offset
 echo "out_offset_mv = $&offset_mv"
 
@@ -74,9 +74,11 @@ echo "a1_offset_slope_mv_per_v = $&a1_slope"
 echo "a2_offset_slope_mv_per_v = $&a2_slope"
 
 * differential gain from the step
-* The closed loop is flat to about 23 kHz, so the step's gain is the gain at 50 Hz. Both averages
-* are taken exactly one period of the CM tone apart, so its ripple drops out of the difference.
-let ad = (out_after - out_before) / 10m
+* The closed loop is flat to about 23 kHz, so the step's gain is the gain at 50 Hz. Both 1 ms
+* averages are taken exactly one period of the CM tone apart, so its ripple drops out of the
+* difference. They are integrals over the window, because meas avg ends its window on the next
+* time step after it (12.014 ms for 12 ms), which leaves part of the ripple in.
+let ad = (out_after - out_before) / 1m / 10m
 echo "diff_gain = $&ad"
 
 if abs(offset_mv) < 300
