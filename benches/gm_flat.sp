@@ -35,8 +35,7 @@ set wr_vecnames
 * Newton first (the loop has a gain of 5, and CM starts at 0 V, where it converges); a
 * settled 200 us transient in steps of at most 0.1 us stands in where it fails.
 optran 1 1 1 0.1u 200u 0
-op
-let vmax = v(avdd)
+let vmax = @vavdd[dc]
 
 * junctions and offset over the whole sweep
 dc vcm 0 $&vmax 0.01
