@@ -23,13 +23,11 @@ set num_threads=1
 
 * settle awake through a transient
 * Newton and gmin stepping fail on the awake amplifier, so each operating point comes from a
-* 200 us transient in steps of at most 0.1 us. The other benches stop at 100 us, but the points
-* near ground settle slowly: at the slow corner 100 us moved the noise at CM 0 V from 4637 to
-* 480 uVrms. ngspice runs that transient again from the nodesets for every analysis, so each
-* noise run keeps its own operating point (keepopinfo) for its check instead of paying for a
-* separate op.
+* transient in steps of at most 0.1 us. ngspice runs that transient again from the nodesets for
+* every analysis, so each noise run keeps its own operating point (keepopinfo) for its check
+* instead of paying for a separate op.
 option keepopinfo
-optran 0 0 0 0.1u 200u 0
+optran 0 0 0 0.1u 100u 0
 
 * mid-supply common mode
 noise v(out) vd lin 300 0.5 150 1
@@ -55,7 +53,9 @@ end
 
 * common mode near ground
 * At 0 V both input op-amps saturate at the bottom rail, and the figure is the saturated
-* amplifier's.
+* amplifier's. These points settle slowly, so their transients run for 200 us. At the slow corner
+* 100 us moved the noise at CM 0 V from 4637 to 480 uVrms, and at CM 0.1 V from 29.21 to 29.61.
+optran 0 0 0 0.1u 200u 0
 setplot const
 let worst = 0
 foreach cm 0.1 0.2 0
@@ -74,6 +74,7 @@ echo "vin_rms_low_cm_uv = $&worst"
 * Run last, because each operating-point transient keeps a trace of the analysis before it
 * (0.02 % of the noise at CM 0.1 V), and this point must not move the ones near ground.
 alter vcm dc = 0.8
+optran 0 0 0 0.1u 100u 0
 noise v(out) vd lin 300 0.5 150
 let vin = 1e6 * inoise_total
 set vin_cm08 = "$&vin"
