@@ -37,11 +37,17 @@ RL3 o3 mid 100k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let i_off = abs(i(vam1)) + abs(i(vam2)) + abs(i(vam3)) + abs(i(vam4))
+
+* enable at 20 us, then 400 us to settle
+* Steps of at most 1 us: the enable edge is a breakpoint and the truncation error holds the
+* start-up itself to steps of 20 ps to 0.16 us. It reads the same as with 0.2 us steps, in a third
+* of the points.
+tran 0.1u 420u 0 1u
+
+* off current from the transient's first point, its operating point
+let i_off = abs(i(vam1)[0]) + abs(i(vam2)[0]) + abs(i(vam3)[0]) + abs(i(vam4)[0])
 let i_off_na = 1e9 * i_off
 echo "off current of the four outputs: $&i_off_na nA"
-tran 0.1u 420u 0 0.2u
 wrdata startup.dat i(vam1) i(vam2) i(vam3) i(vam4) v(enh)
 .endc
 .end
