@@ -32,6 +32,9 @@ RL3 o3 mid 100k
 * without this nodeset it starts with the generator awake (design review R16).
 .nodeset v(xls.y)={vdd} v(xls.x)=0 v(enh)=0 v(enhb)={vdd}
 
+* KLU factors this matrix faster than the default solver, for the same figures
+.options klu
+
 .save i(vam1) i(vam2) i(vam3) i(vam4) v(enh)
 .control
 set num_threads=1
