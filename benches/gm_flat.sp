@@ -28,6 +28,9 @@ ESRC src mid cm mid 1.25
 RLOAD aout mid 100k
 CLOAD aout 0 2p
 
+* default sparse solver, because with KLU the operating point at the fast corner ended in
+* "timestep too small"
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -18,6 +18,8 @@ VREL rel 0 {dvdd}
 .nodeset v(xcore.xlsb.y)={vdd} v(xcore.xlsr.y)={vdd} v(xcore.xlsb.x)=0 v(xcore.xlsr.x)=0
 .nodeset v(xcore.enh)=0 v(xcore.enhb)={vdd} v(xcore.relh)=0 v(xcore.relhb)={vdd}
 
+* default sparse solver, because ngspice 45 runs no noise analysis with KLU
+
 .control
 set num_threads=1
 

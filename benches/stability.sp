@@ -40,7 +40,7 @@ XCLP a3o ref avdd 0 0 avdd lb_clamp
 CLOAD a3o 0 20p
 RLOAD a3o 0 1meg
 
-* KLU factors this matrix faster than the default solver; margins agree within 0.02 deg
+* KLU factors this matrix faster than the default solver, with margins within 0.02 deg
 .options klu
 
 .control

@@ -54,6 +54,8 @@ VREL rel 0 {{dvdd}}
 .nodeset v(xcore.xa2.vbp)={{vdd}} v(xcore.xa2.vbd)={{vdd}} v(xcore.xa2.vbnc)=0 v(xcore.xa2.nbp)=0 v(xcore.xa2.nbd)=0
 .nodeset v(xcore.xa3.vbp)={{vdd}} v(xcore.xa3.vbd)={{vdd}} v(xcore.xa3.vbnc)=0 v(xcore.xa3.nbp)=0 v(xcore.xa3.nbd)=0
 
+* default sparse solver, because ngspice 45 runs no noise analysis with KLU
+
 .control
 set num_threads=1
 
