@@ -413,6 +413,40 @@ common-mode gain is a Fourier integral over a whole period, so the tolerance of 
 averages out, and the small change comes from the differential gain. Each run at 1e-6 took
 about 280 CPU-s, roughly four times a run at 1e-4, so the bench keeps 1e-4.
 
+### Op-amp: VCE with an output at a rail
+No bench drove an output to a rail until the overload bench. With INP - INN at -0.4 V at
+mid-supply, tt, OUT sat at 0.108 V, A3's output gate GN rose to 3.12 V and its direct cascode's
+drain followed it out of saturation, so the folding node FDA reached 3.13 V against T at 0.725 V:
+2.40 V of VCE on QD1A/B. With the first overload bench, A1 and A2 at CM 0.2 V read 2.815 V at tt.
+A clamp on each folding node was not tried, because at slow it would carry about 12 % of the
+overload current in normal operation and cost A1 about 1.8 dB of gain (design review R37).
+
+The output gate GN is clamped instead, at a level taken from the cascode gate VGD, which follows
+T. Three tries led to the present clamp:
+
+1. A single PMOS from GN with its gate on VGD conducted at CM 0.8 V, where GN sits only 0.1 to
+   0.2 V below the clamp level. At 16u/1u one op-amp's CM 0.8 V noise rose from 3.72 to 6.74
+   uVrms, and a size weak enough to stop the leak (4u/1u) let VCE reach 1.32 V at slow.
+2. A sense PMOS XMGS (GN to GX, gate on VGD), a sink on GX and an NMOS XMGC that sinks the excess
+   from GN switch over a much narrower range of GN. With a 20 nA sink, GX stayed charged for about
+   35 us after a start from 0 V at slow, so the 100 us operating-point transient ended with OUT
+   still slewing (180 mV of offset in the op-amp's loop bench). The sink is now about 100 nA.
+3. With 100 nA and a 2u/4u sense device the clamp tripped above the folding node at slow and GN
+   overshot in the transient: 1.344 V. XMGS is now 8u/4u, a cascode's current density.
+
+The overload row now reads 1.144 V (tt), 1.276 V (slow) and 1.277 V (fast), and OUT comes back
+within 1 % 80 to 141 us after the overload ends. The clamp costs about 0.3 uA an op-amp (supply
+88.25 uA at tt) and adds a little leakage on GN at CM 0.8 V (0.9 % of that point's noise at tt,
+about 7 % at fast, on one op-amp's schematic).
+
+Two limits remain. The clamp holds GN at or below about T + 1.2 V, so A1 and A2 cannot pull O1
+and O2 below about 0.5 V while they sink the second stage's current: the amplifier has its gain
+at CM 0.5 V and loses it at 0.2 V, where before the clamp it saturated with 2.4 to 2.8 V on the
+idle direct pair. And a fast common-mode step drives the lower pair's VCE up for a few
+microseconds, because its cascode gate lags: on one op-amp a 1.45 V step in 1 us gave 1.39 V at
+tt and 1.56 V at fast. The overload bench uses 10 us edges, which give the 1.277 V above. Common-
+mode steps faster than that are outside what the benches cover.
+
 ## Crossings
 
 Each block's shortest bench was run once, outside CI, at the crossings of the specification's
@@ -573,6 +607,59 @@ The first run of `seq_tb` under signoff listed a figure `checks` with no value. 
 summary line began with `checks = 482,` and signoff takes every `name = value` as a figure. The
 summary and the progress lines no longer use that form, so `failures` and `unknown_outputs` are
 the only figures the two Icarus benches print.
+
+## Run cost
+
+A clean-clone `.ci/run` of commit 7175cc4 took 359 CPU-minutes on a loaded host (27 to 28 minutes
+wall on 8 cores alone), two to three hours on a 2-core machine. By run-folder times the 30 CMRR
+samples took about 162 minutes, noise 61, stability 47, wake 23, powerdown 20 and ia_ac 15. Every
+awake operating point of the macro with extracted op-amps costs 1.5 to 2.5 CPU-minutes, and
+nearly half of a 100 us operating-point transient is its first 10 us (ia_ac at tt: 4159 Newton
+iterations at 100 us, 3159 at 50 us, 2100 at 10 us). So the work went into the number of
+operating points that each bench pays for.
+
+What was changed, with every row, corner, sample and fault kept:
+
+- ngspice runs the `optran` transient again from the nodesets for every analysis, so the
+  power-down `op` before each wake and the separate awake `op` changed nothing and cost a
+  transient each. They are gone, and the ac and noise runs keep their own operating point
+  (`option keepopinfo`) for their offset checks.
+- The stability bench breaks the loops of A1, A2 and A3 once each, and the post script adds and
+  subtracts A1's and A2's runs for the common-mode and differential loops: six ac sweeps in
+  place of ten.
+- The awake operating-point transient stops at 100 us instead of 200 us. OUT is then within 2 uV
+  of the 200 us value and the last step, whose C/h the npn13G2 keep in `.ac`, is the same. The
+  noise bench keeps 200 us for its points near ground only.
+- The CMRR bench takes the differential gain from a step in the same transient as the 50 Hz
+  common mode, integrated over exact 1 ms windows, so each sample pays one operating point (134
+  to 47 CPU-s a sample at tt). The worst sample moved from 76.5907 to 76.5928 dB.
+- ia_tran steps at most 500 us through its 10 Hz sine, startup at most 1 us, supply at most 50 us
+  through its settled 2 ms. gm_flat takes its sweep limit from the supply source, not from an
+  operating point of its own.
+- CMRR, ia_ac, ia_tran, startup, stability and supply use KLU. The stability figures at slow moved
+  by 0.02 deg and the loop gains at 10 Hz by up to 0.022 dB; every other figure is unchanged to
+  its printed digits.
+- The noise post script found each device's total in quadratic time over 34,000 vectors, about
+  5 minutes a run; it now indexes the raw file once.
+
+Attempts that were dropped:
+
+- Newton or gmin stepping from a nodeset of the whole awake state failed, or found a different
+  point. Dynamic gmin from it took 22 s, but a true DC point moved the small-signal figures.
+- The awake nodeset as the start of the transient took 23.4 s against 27.3 s, and a guess 3 % off
+  broke it.
+- Operating-point transients in steps of 0.2 us moved a phase margin by 0.45 %.
+- A CMRR transient from `uic` was slower.
+- The CMRR operating point at 50 us left OUT 1.0 to 2.2 mV short and moved the op-amps' term by
+  up to 0.04 dB for 10 % of a sample's time.
+- The first differential step in the CMRR bench was read with `meas avg`, whose window ends on the
+  next time step (12.014 ms for 12 ms), so part of the CM ripple stayed in it (4.99996 for 5 on a
+  stand-in amplifier). The bench now integrates over exact windows, and the stand-in is a test.
+- The noise points near ground at 100 us: at slow CM 0.1 V moved from 29.21 to 29.61 uVrms. The
+  mid-supply point at 50 us moved from 1.42693 to 1.42432 uVrms with OUT 0.41 mV off. Stability at
+  50 us moved pm_a1 by 0.023 deg with A3's output 0.56 mV off.
+- KLU stops `.noise` in ngspice 45, so the noise and model benches keep the default solver. In
+  gm_flat it lost the operating point at fast.
 
 ## Model
 
