@@ -217,8 +217,10 @@ and that includes the common-mode loops of A1 and A2. ngspice then ran a 10 us t
 operating point, which ended with the follower 35 mV off and the output stage in a state that
 looked plausible. With no self-heating (below) and a 200 us transient in steps of at most
 0.1 us, the operating point matches a transient from power-down to within 1 uV. Steps of
-0.2 us stall in the PTAT start-up. The benches set this explicitly. The cause of the Newton
-failure is not yet found, and it stays an open item of the op-amp.
+0.2 us stall in the PTAT start-up. The benches set this explicitly, and since the run-cost work
+(below) they stop that transient at 100 us, where OUT is within 2 uV of the 200 us value; the
+noise bench keeps 200 us for its points near ground. The cause of the Newton failure is not yet
+found, and it stays an open item of the op-amp.
 
 ### npn13G2 self-heating at zero current
 The model's self-heating limiter returned NaN for devices at zero current, in power-down and
