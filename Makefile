@@ -9,18 +9,44 @@ CORNER ?= tt
 PLOT_RUNS ?= build/signoff/lilbeat
 
 BUILD := build
-RTL_SRC := rtl/lb_seq.sv rtl/lb_seq_cosim.sv
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
+AON_CELLS := $(BUILD)/tb/aon_cells.v
+GATED_SRC := tb/lb_seq_gated.sv rtl/lb_seq.sv rtl/lb_seq_aon.sv $(AON_CELLS)
+RTL_SRC := rtl/lb_seq_cosim.sv $(GATED_SRC)
+
+# routed sequencer, and its kit-cell subcircuit for ngspice
+SEQ_ROUTED := $(BUILD)/flow/results/ihp-sg13g2/lb_seq/base/6_final.v
+SEQ_SPICE := $(BUILD)/seq/lb_seq.spice
+SEQ_PORTS := --ports lb_seq:clk,rst_n,en,bias_en,rel,valid \
+	--ports lb_seq_aon:en,rst_n,busy,rail,sleep,domain_rst_n
 
 .PHONY: all rtl signoff sim test clean layout gds rules model ecg seq-tb seq-reset seq-flow plots
 
 all: rtl layout model
 
-# sequencer for ngspice d_cosim (Icarus)
-rtl: $(BUILD)/rtl/lb_seq_cosim
+# sequencer: RTL for ngspice d_cosim (Icarus), and the routed netlist as kit cells
+rtl: $(BUILD)/rtl/lb_seq_cosim $(SEQ_SPICE)
 
 $(BUILD)/rtl/lb_seq_cosim: $(RTL_SRC)
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ $(RTL_SRC)
+
+# Icarus models of the always-on cells only: the kit's flop models stop Icarus with a
+# "sorry" message for each of their timing paths
+$(AON_CELLS): rtl/lb_seq_aon.sv $(KIT_VERILOG)
+	mkdir -p $(BUILD)/tb
+	echo '`timescale 1ns / 10ps' > $@
+	awk -v cells="$$(grep -o 'sg13g2_[a-z0-9_]*' rtl/lb_seq_aon.sv | sort -u | tr '\n' ' ')" \
+		'BEGIN { split(cells, list, " "); for (i in list) wanted[list[i]] = 1 } \
+		/^module / { name = $$2; sub(/\(.*/, "", name); keep = (name in wanted) } \
+		keep { print } /^endmodule/ { keep = 0 }' $(KIT_VERILOG) >> $@
+
+$(SEQ_ROUTED): rtl/lb_seq.sv flow/config.mk flow/lb_seq.sdc $(wildcard flow/*.tcl) flow/run.py
+	$(PYTHON) flow/run.py
+
+$(SEQ_SPICE): $(SEQ_ROUTED) rtl/lb_seq_aon.sv tools/seq_spice.py
+	mkdir -p $(BUILD)/seq
+	$(PYTHON) tools/seq_spice.py $(SEQ_ROUTED) rtl/lb_seq_aon.sv $(SEQ_PORTS) -o $@
 
 # whole sign-off of every configuration; only the last line, SIGNOFF PASS, signs off
 signoff: rtl layout model
@@ -32,14 +58,12 @@ sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # sequencer: self-checking bench, reset test in Icarus, routed flow
-seq-tb:
-	mkdir -p $(BUILD)/tb
-	iverilog -g2012 -o $(BUILD)/tb/lb_seq_tb tb/lb_seq_tb.sv rtl/lb_seq.sv
+seq-tb: $(AON_CELLS)
+	iverilog -g2012 -o $(BUILD)/tb/lb_seq_tb tb/lb_seq_tb.sv $(GATED_SRC)
 	vvp -n $(BUILD)/tb/lb_seq_tb
 
-seq-reset:
-	mkdir -p $(BUILD)/tb
-	iverilog -g2012 -o $(BUILD)/tb/lb_seq_reset_tb tb/lb_seq_reset_tb.sv rtl/lb_seq.sv
+seq-reset: $(AON_CELLS)
+	iverilog -g2012 -o $(BUILD)/tb/lb_seq_reset_tb tb/lb_seq_reset_tb.sv $(GATED_SRC)
 	vvp -n $(BUILD)/tb/lb_seq_reset_tb
 
 seq-flow:

@@ -7,7 +7,7 @@ module lb_seq_cosim (
 );
 
     // in_bits: {en, rst_n, clk}; out_bits: {valid, rel, bias_en}
-    lb_seq sequencer (
+    lb_seq_gated sequencer (
         .clk    (in_bits[0]),
         .rst_n  (in_bits[1]),
         .en     (in_bits[2]),

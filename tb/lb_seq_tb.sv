@@ -68,6 +68,7 @@ module lb_seq_tb;
     localparam int  BIAS_CYCLES    = 12;
     localparam int  SETTLE_CYCLES  = 12;
     localparam int  WAKE_CYCLES    = SYNC_CYCLES + BIAS_CYCLES + SETTLE_CYCLES;
+    localparam int  MIN_POWER_UPS  = 10;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -76,8 +77,9 @@ module lb_seq_tb;
     int   hazards;
     int   failures = 0;
     int   checks = 0;
+    int   power_ups = 0;
 
-    lb_seq dut (
+    lb_seq_gated dut (
         .clk    (clk),
         .rst_n  (rst_n),
         .en     (en),
@@ -97,6 +99,34 @@ module lb_seq_tb;
 
     always #(HALF_PERIOD_NS) clk = ~clk;
 
+    // each power-down loses the registers
+    always @(negedge dut.powered) begin
+        #1;
+        checks++;
+        if (!dut.powered && !$isunknown(dut.sequencer.count)) begin
+            failures++;
+            $display("  FAIL power-down at %0t ns: the domain's registers were kept", $time);
+        end
+    end
+
+    // each power-up holds reset until the rail is up, then releases it
+    always @(posedge dut.powered) begin
+        power_ups++;
+        #(dut.RAIL_RISE_NS / 2.0);
+        checks++;
+        if (dut.powered && dut.domain_reset !== 1'b0) begin
+            failures++;
+            $display("  FAIL power-up at %0t ns: reset released before the rail was up", $time);
+        end
+        #(dut.RAIL_RISE_NS);
+        checks++;
+        if (dut.powered && dut.domain_reset !== rst_n) begin
+            failures++;
+            $display("  FAIL power-up at %0t ns: reset %b with RST_N %b and the rail up", $time,
+                     dut.domain_reset, rst_n);
+        end
+    end
+
     // expect the outputs some rising edges after EN rose, or after reset released with EN high
     function automatic logic [2:0] wake_outputs(input int cycles);
         if (cycles < SYNC_CYCLES)                     return 3'b000;
@@ -111,6 +141,15 @@ module lb_seq_tb;
             failures++;
             $display("  FAIL %s: bias_en rel valid %b%b%b, expected %b", what,
                      bias_en, rel, valid, expected);
+        end
+    endtask
+
+    // header off and the domain's outputs low
+    task automatic expect_asleep(input string what);
+        checks++;
+        if (dut.powered !== 1'b0 || dut.sleep !== 1'b1) begin
+            failures++;
+            $display("  FAIL %s: header still on (sleep %b)", what, dut.sleep);
         end
     endtask
 
@@ -136,8 +175,10 @@ module lb_seq_tb;
             step(wake_outputs(cycles + k), $sformatf("%s, cycle %0d after EN fell", what, k));
         last_wake = wake_outputs(cycles + SYNC_CYCLES - 1);
         step(last_wake[2] ? 3'b100 : 3'b000, $sformatf("%s, drain cycle", what));
-        for (int k = SYNC_CYCLES + 1; k <= SYNC_CYCLES + 4; k++)
+        for (int k = SYNC_CYCLES + 1; k <= SYNC_CYCLES + 4; k++) begin
             step(3'b000, $sformatf("%s, cycle %0d after EN fell", what, k));
+            expect_asleep($sformatf("%s, cycle %0d after EN fell", what, k));
+        end
     endtask
 
     // reset mid-cycle: outputs drop at once, with no clock edge
@@ -157,12 +198,14 @@ module lb_seq_tb;
         rst_n = 1'b0;
         @(negedge clk);
         rst_n = 1'b1;
-        for (int k = 1; k <= 4; k++)
+        for (int k = 1; k <= 4; k++) begin
             step(3'b000, $sformatf("%s, idle cycle %0d", what, k));
+            expect_asleep($sformatf("%s, idle cycle %0d", what, k));
+        end
     endtask
 
     initial begin
-        $display("lb_seq bench: 32.768 kHz clock, bias %0d and settle %0d cycles",
+        $display("lb_seq bench: 32.768 kHz clock, bias %0d and settle %0d cycles, domain behind its header",
                  BIAS_CYCLES, SETTLE_CYCLES);
 
         // wake up fully and stay in ON
@@ -174,7 +217,13 @@ module lb_seq_tb;
         $display("EN dropped during synchronisation");
         idle("EN pulse of one cycle");
         wake_for(1, "EN pulse of one cycle");
-        drop_after(1, "EN pulse of one cycle");
+        // A pulse shorter than the synchroniser is dropped. EN falls while BIAS_EN is still low,
+        // so the header turns off at once and takes the synchroniser's state with it.
+        en = 1'b0;
+        for (int k = 1; k <= SYNC_CYCLES + 4; k++) begin
+            step(3'b000, $sformatf("EN pulse of one cycle, cycle %0d after EN fell", k));
+            expect_asleep($sformatf("EN pulse of one cycle, cycle %0d after EN fell", k));
+        end
 
         $display("EN dropped in BIAS");
         idle("BIAS, first cycle");
@@ -243,8 +292,16 @@ module lb_seq_tb;
         for (int k = 1; k <= 4; k++)
             step(3'b000, $sformatf("reset in DRAIN, cycle %0d after release", k));
 
+        // the header must have cycled on every wake from idle
+        $display("%0d power-ups of the switched domain", power_ups);
+        checks++;
+        if (power_ups < MIN_POWER_UPS) begin
+            failures++;
+            $display("  FAIL only %0d power-ups, at least %0d expected", power_ups, MIN_POWER_UPS);
+        end
+
         // add the amplifier model's hazards
-        $display("%0d checks, %0d output mismatches, %0d amplifier hazards",
+        $display("%0d checks, %0d output and power mismatches, %0d amplifier hazards",
                  checks, failures, hazards);
         failures += hazards;
         $display("failures = %0d", failures);

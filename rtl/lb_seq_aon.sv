@@ -1,0 +1,24 @@
+// Lilbeat sequencer always-on cells
+`timescale 1ns / 1ps
+
+// Kit cells by hand: these stay on DVDD in power-down, so each one is chosen for its leakage
+// and synthesis must not restructure them.
+module lb_seq_aon (
+    input  wire en,
+    input  wire rst_n,
+    input  wire busy,
+    input  wire rail,
+    output wire sleep,
+    output wire domain_rst_n
+);
+
+    wire rail_low;
+
+    // header off once EN is low and the sequencer has drained to OFF
+    sg13g2_nor2_1 gate (.A(en), .B(busy), .Y(sleep));
+
+    // hold the domain in reset until its rail is up
+    sg13g2_inv_1 sense (.A(rail), .Y(rail_low));
+    sg13g2_nor2b_1 hold (.A(rail_low), .B_N(rst_n), .Y(domain_rst_n));
+
+endmodule
