@@ -18,7 +18,7 @@ RTL_SRC := rtl/lb_seq_cosim.sv $(GATED_SRC)
 SEQ_ROUTED := $(BUILD)/flow/results/ihp-sg13g2/lb_seq/base/6_final.v
 SEQ_SPICE := $(BUILD)/seq/lb_seq.spice
 SEQ_PORTS := --ports lb_seq:clk,rst_n,en,bias_en,rel,valid \
-	--ports lb_seq_aon:en,rst_n,busy,rail,sleep,domain_rst_n
+	--ports lb_seq_aon:en,rst_n,clk,busy,rail,sleep,domain_rst_n,domain_clk
 
 .PHONY: all rtl signoff sim test clean layout gds rules model ecg seq-tb seq-reset seq-flow plots
 

@@ -19,10 +19,10 @@ module lb_seq_gated #(
 
     wire         sleep;
     wire         domain_rst_n;
+    wire         domain_clk;
     logic        powered = 1'b0;
     logic        rail = 1'b0;
     logic        domain_reset;
-    logic        domain_clk;
     logic        domain_bias_en, domain_rel, domain_valid;
     int unsigned changes = 0;
     int unsigned power_ups = 0;
@@ -30,10 +30,12 @@ module lb_seq_gated #(
     lb_seq_aon aon (
         .en          (en),
         .rst_n       (rst_n),
+        .clk         (clk),
         .busy        (bias_en),
         .rail        (rail),
         .sleep       (sleep),
-        .domain_rst_n(domain_rst_n)
+        .domain_rst_n(domain_rst_n),
+        .domain_clk  (domain_clk)
     );
 
     lb_seq sequencer (
@@ -48,9 +50,6 @@ module lb_seq_gated #(
     // An unpowered domain has no defined reset level. When the header turns on, the reset input
     // goes from X to the always-on cells' low, which resets every register as the rail rises.
     assign domain_reset = powered ? domain_rst_n : 1'bx;
-
-    // nothing in the domain moves while it is off
-    assign domain_clk = clk & powered;
 
     // outputs low while the header is off
     assign bias_en = domain_bias_en & powered;

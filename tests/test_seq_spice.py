@@ -62,12 +62,13 @@ def test_port_order(tmp_path):
 
 def test_always_on_cells_known_answer():
     lines, counts = seq_spice.convert([os.path.join(ROOT, "rtl", "lb_seq_aon.sv")], KIT)
-    assert counts == [("lb_seq_aon", 3)]
-    assert lines[1:6] == [
-        ".subckt lb_seq_aon en rst_n busy rail sleep domain_rst_n VDD VSS",
+    assert counts == [("lb_seq_aon", 4)]
+    assert lines[1:7] == [
+        ".subckt lb_seq_aon en rst_n clk busy rail sleep domain_rst_n domain_clk VDD VSS",
         "Xgate sleep en busy VDD VSS sg13g2_nor2_1",
         "Xsense rail_low rail VDD VSS sg13g2_inv_1",
         "Xhold domain_rst_n rail_low rst_n VDD VSS sg13g2_nor2b_1",
+        "Xclock_gate domain_clk sleep clk VDD VSS sg13g2_nor2b_1",
         ".ends lb_seq_aon",
     ]
 
@@ -86,6 +87,7 @@ def test_always_on_cells_known_answer():
      "both become"),
     ("endmodule", "", "endmodule"),
     (" input d;\n", "", "direction"),
+    ("module tiny (clk,", "module tiny (clk", "expected in the ports"),
 ])
 def test_faulty_netlist_fails(tmp_path, old, new, message):
     text = open(CASE).read()

@@ -163,6 +163,9 @@ def read_header(reader, module):
             module.ports.append(reader.name())
             if reader.peek()[1] == ",":
                 reader.take(",")
+            elif reader.peek()[1] != ")":
+                raise NetlistError(f"{reader.where()}: ',' or ')' expected in the ports of "
+                                   f"{module.name}")
         if reader.peek()[1] == ")":
             break
     reader.take(")")
