@@ -1,6 +1,8 @@
 Lilbeat supply ramps in either order
 
 .include $ROOT/src/lilbeat_core.sp
+.include $ROOT/build/seq/lb_seq.spice
+.include $ROOT/src/lb_seqpwr.sp
 
 * AVDD first, DVDD absent
 VAA avdd_a 0 pwl(0 0 50u 0 150u {vdd})
@@ -13,22 +15,26 @@ RNA cm_a inn_a 10k
 CLA out_a 0 20p
 RLA out_a 0 1meg
 XCA avdd_a 0 dvdd_a inp_a inn_a ref_a out_a ben_a rel_a lilbeat_core
-RBA ben_a 0 1meg
-RLLA rel_a 0 1meg
+* The logic that drives EN, RST_N and CLK has no supply either, so they sit at 0 V.
+XSA dvdd_a 0 0 0 0 ben_a rel_a valid_a lb_seqpwr
 
-* DVDD first, logic low
+* DVDD first, EN low, sequencer out of reset on the bench clock
 VAB avdd_b 0 pwl(0 0 50u 0 150u {vdd})
 VRB refs_b 0 pwl(0 0 50u 0 150u {vdd/2})
 RRB refs_b ref_b 10
-VDB dvdd_b 0 {dvdd}
+* The run starts from 0 V on every node, so DVDD ramps too, ahead of AVDD.
+VDB dvdd_b 0 pwl(0 0 10u 0 20u {dvdd})
 VCB cm_b 0 pwl(0 0 50u 0 150u {vdd/2})
 RPB cm_b inp_b 10k
 RNB cm_b inn_b 10k
 CLB out_b 0 20p
 RLB out_b 0 1meg
 XCB avdd_b 0 dvdd_b inp_b inn_b ref_b out_b ben_b rel_b lilbeat_core
-VBB ben_b 0 0
-VLB rel_b 0 0
+* The clock starts shortly before the averaging window, because every edge costs both macros
+* about 20 time points.
+VCLB clk_b 0 pulse(0 {dvdd} 290u 10n 10n 15.249u 30.518u)
+VRSTB rst_b 0 pwl(0 0 10u 0 20u {dvdd})
+XSB dvdd_b 0 clk_b rst_b 0 ben_b rel_b valid_b lb_seqpwr
 
 .save i(vaa) i(vab) i(vdb) v(out_a) v(ref_a) v(out_b) v(ref_b)
 .control

@@ -14,6 +14,9 @@ VRST rst_n 0 pwl(0 0 10u 0 10.01u {dvdd})
 VEN en 0 pwl(0 0 100u 0 100.01u {dvdd})
 
 * sequencer
+* The RTL stands in here, header and always-on cells included (tb/lb_seq_gated.sv), because
+* every wake row reads AVDD, OUT or the enables' timing and none depends on the logic's supply.
+* The powerdown and ramps benches put the routed netlist on DVDD.
 * One threshold: a band between in_low and in_high passes X to the RTL, and 0-X-1 would
 * count as two rising clock edges.
 AIN [en rst_n clk] [d_en d_rst_n d_clk] logic_in
