@@ -24,6 +24,10 @@ XSEQ dvdd_seq 0 clk rst_n en bias_en rel valid lb_seqpwr
 * without these nodesets it starts awake with A1 and A2 in closed loops and fails (design review R16).
 .nodeset v(xcore.xlsb.y)={vdd} v(xcore.xlsr.y)={vdd} v(xcore.xlsb.x)=0 v(xcore.xlsr.x)=0
 .nodeset v(xcore.enh)=0 v(xcore.enhb)={vdd} v(xcore.relh)=0 v(xcore.relhb)={vdd}
+* The sequencer asleep: header off, its rail, reset and clock low. Without these Newton fell back
+* to a transient operating point, which stopped at its first time point at ss, -20 C.
+.nodeset v(xseq.sleep)={dvdd} v(xseq.xaon.rail_low)={dvdd} v(xseq.vdds)=0 v(xseq.drst_n)=0
+.nodeset v(xseq.dclk)=0 v(bias_en)=0 v(rel)=0 v(valid)=0
 
 .save i(vavdd) i(vdvdd) i(vseq) v(out) v(ref)
 .control

@@ -11,10 +11,12 @@ XAON EN RST_N CLK BIAS_EN VDDS SLEEP DRST_N DCLK DVDD VSS lb_seq_aon
 XMH VDDS SLEEP DVDD DVDD sg13_hv_pmos w=10u l=0.45u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
 
 * discharge
-* Pulls the rail to VSS while the header is off, so the reset sense sees it fall on every
-* power-down and the domain's outputs read low at the shifters. 1u/0.45u: 26 uA at 0.6 V, ss,
-* -20 C, which empties the rail (about 1.2 pF) in about 50 ns.
-XMD VDDS SLEEP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* Holds the rail at VSS while the header is off, so the reset sense sees it fall on every
+* power-down and the domain's outputs read low at the shifters. rhigh, 0.98 MOhm typical in three
+* 100 um stripes, empties the rail (about 1.2 pF) in a few microseconds and draws 1.2 uA only
+* while the header is on. An hv NMOS switch here left ngspice unable to step past edges at the
+* always-on cells' inputs.
+XRD VDDS VSS VSS rhigh w=0.5u l=100u b=2
 
 * switched domain: the routed sequencer
 XSEQ DCLK DRST_N EN BIAS_EN REL VALID VDDS VSS lb_seq

@@ -3,11 +3,12 @@
 
 // The switched domain as the always-on cells see it. The header's rail reaches the sense
 // threshold RAIL_RISE_NS after the header turns on (about 6 ns at tt and 4 ns at ff in ngspice,
-// so 50 ns is a bound). While the header is off the domain's registers are lost and its outputs
-// read low, because the discharge device holds the rail at VSS.
+// so 50 ns is a bound), and falls below it about 0.8 us after the header turns off (0.98 MOhm
+// with about 1.2 pF). While the header is off the domain's registers are lost and its outputs
+// read low, because the discharge resistor holds the rail at VSS.
 module lb_seq_gated #(
     parameter real RAIL_RISE_NS = 50.0,
-    parameter real RAIL_FALL_NS = 20.0
+    parameter real RAIL_FALL_NS = 800.0
 ) (
     input  logic clk,
     input  logic rst_n,
