@@ -34,6 +34,14 @@ AOUT [d_valid d_rel d_bias_en] [valid rel bias_en] logic_out
 
 .control
 set num_threads=1
+
+* find the power-down state through a transient
+* At fast, Newton, gmin and source stepping fail on the drawn PTAT generator's power-down state,
+* and ngspice's fallback transient then starts from their last iterate and stops in its core
+* ("timestep too small"). A transient from the nodesets straight away settles there.
+optran 0 0 0 0.1u 100u 0
+
+* wake up through the sequencer
 save all
 tran 1u 2.15m 0 2u
 linearize

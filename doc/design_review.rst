@@ -194,3 +194,77 @@ otherwise.
      - medium
      - VBNC from a cascode replica sitting on the mirror's own IR plus 0.45 V, so the mirror bottoms keep 0.42 to 0.47 V
      - row noise (1.34 to 1.54 uVrms, at least 23 % margin); bench headroom
+
+Review of the built macro (third round)
+---------------------------------------
+
+The third round read the netlists, benches and waveforms of a clean-clone CI run with every
+locked row met and the op-amp, PTAT generator and switch bias drawn, and ran variants in a
+scratch copy. The plan for the second channel and the right-leg drive was read after it (R33 to
+R35); those findings belong to the dual-channel configuration, which is not built yet, and are
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R27
+     - the power-down bench had no logic on DVDD; the routed sequencer as kit cells leaks 533 nA at ff, 85 C, 1.32 V (macro about 556 nA against 200 nA)
+     - high
+     - the sequencer sits behind an hv PMOS header with four always-on kit cells (header control, the domain's reset held until its rail is up, the clock stopped into the off domain) and a rhigh rail discharge; the flow's routed netlist becomes a kit-cell subcircuit in the build (``tools/seq_spice.py``)
+     - row powerdown_current with the routed cells on DVDD and CLK running (48.5 nA at fast, 17.7 nA of it the sequencer); ramp rows likewise; ``make seq-tb`` (12 power-ups from a lost state) and ``make seq-reset`` (reset held until the rail is up). The wake bench keeps the RTL with the header modelled, because ngspice does not power the kit-cell domain up; ``signoff/pending`` lists it
+   * - R28
+     - an output at a rail drives its output gate to the other rail and lifts the folding node: 2.40 V of VCE on A3's direct pair at tt (2.815 V on A1 and A2 at CM 0.2 V)
+     - high
+     - output gate GN clamped from the cascode gate VGD, which follows T: sense PMOS XMGS (8u/4u, a cascode's density), 100 nA sink XMGB, NMOS XMGC; no clamp on the folding nodes (R37)
+     - project row overload_vce (``overload.vce_max_v``, 1.3 V, every corner: 1.144 tt, 1.276 slow, 1.277 fast); ``overload.recovery_us`` printed for the datasheet
+   * - R29
+     - below the handover the 1/f current of the undegenerated shifter sources XMFS1/2 reaches the lower pair's bases through the 220 kOhm shift: 27.07 uVrms at CM 0.8 V, tt
+     - high
+     - XMFS1/2 32u/64u on VBP with 255 kOhm of rppd (w = 3 um, IR 0.255 V): 27.3 to 13.5 uVrms at tt; the followers are now the largest term
+     - project rows noise_cm08 (3.0 uVrms, binding) and noise_cm08_stretch (2.0 uVrms); both not met and listed in ``signoff/pending`` with their attempts; ``make noise-cm`` writes the datasheet's noise-against-CM curve (``doc/lb_noise_cm.csv``)
+   * - R30
+     - CI took 359 CPU-minutes on a clean clone, two to three hours on a 2-core machine
+     - high
+     - one operating point for each analysis, fewer and shorter operating-point transients, CMRR's differential gain from the same transient, KLU where ngspice allows it (design notes, "Run cost")
+     - the two clean-clone ``/usr/bin/time`` figures in the README
+   * - R31
+     - lb_ptat and lb_swbias were simulated as schematics although drawn; wire loads estimated for 400 x 300 um
+     - medium
+     - layout keys for lb_ptat and lb_swbias in ``signoff/lilbeat.toml``; wire loads in ``lilbeat_core`` from the three-op-amp floorplan; lb_opamp drawn again with the clamp and the new shifter sources
+     - every macro bench simulates A1, A2, A3, lb_ptat and lb_swbias extracted (the README's view column); ``signoff run signoff/lb_opamp.toml``; ``make rules``
+   * - R32
+     - at reltol 1e-4 the tolerance on OUT (about 165 uV) exceeds the 50 Hz output being measured (about 96 uV)
+     - medium
+     - none needed: the three worst samples at reltol 1e-6 agree within 0.01 dB (76.5907 to 76.5918 dB for the worst)
+     - design notes, "CMRR at a tighter simulator tolerance"
+   * - R33
+     - DRL loop with 1 MOhm averaging resistors can't reach 45 degrees
+     - high
+     - not built: Ravg about 4 MOhm each with a lead zero near the body pole (architecture, "Two channels and the right-leg drive")
+     - dual configuration not built (``signoff/pending``)
+   * - R34
+     - the dual's power-down row counted REF's load current
+     - medium
+     - not built: count AVDD and DVDD together, print REF and RLD apart
+     - dual configuration not built (``signoff/pending``)
+   * - R35
+     - nothing holds the body in power-down
+     - high
+     - not built: an hv switch ties the amplifier end of Rprot to REF in power-down
+     - dual configuration not built (``signoff/pending``)
+   * - R36
+     - the lower pair's noise floor left out the degeneration's own noise
+     - medium
+     - the floor is budgeted: with ideal MOS one op-amp reads about 2.24 uVrms at CM 0.8 V, tt (shift and degeneration resistors, the lower pair's base-current 1/f through 220 kOhm, summing mirror), so 3.0 uVrms for the macro is out of reach with this level shift
+     - rows noise_cm08 and noise_cm08_stretch (``signoff/pending``); the datasheet's noise-against-CM curve says where 2 uVrms holds (1.1 V to AVDD - 0.2 V at tt)
+   * - R37
+     - a clamp on each folding node costs about 1.8 dB of A1's gain at slow
+     - medium
+     - only the output gates are clamped (R28)
+     - row gain and project row gain_fast_low_supply; row noise at slow (1.340 uVrms)

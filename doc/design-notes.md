@@ -415,6 +415,53 @@ common-mode gain is a Fourier integral over a whole period, so the tolerance of 
 averages out, and the small change comes from the differential gain. Each run at 1e-6 took
 about 280 CPU-s, roughly four times a run at 1e-4, so the bench keeps 1e-4.
 
+### Sequencer: leakage on DVDD in power-down
+The power-down bench drove BIAS_EN and REL from sources, so the row never counted the sequencer
+that sits on DVDD. The routed sequencer (66 kit cells, 14 flops) as the kit's cell netlists, in
+reset with CLK running, leaks 545 nA at ff, 85 C, 94 nA at tt, 85 C and 19 nA at ss, 85 C: the
+macro would read well over 200 nA at fast. Fewer flops could not reach the row, because one flop
+alone leaks about 22 nA at fast.
+
+The sequencer now sits behind an hv PMOS header (10u/0.45u, 0.1 nA off at ff, 85 C) with four
+always-on kit cells on DVDD (`rtl/lb_seq_aon.sv`): a nor2 turns the header off once EN and
+BIAS_EN are both low, an inverter and a nor2b hold the domain in reset until its rail is up, and
+a second nor2b stops the clock into the domain while it is off. A 0.98 MOhm rhigh discharges the
+rail, so the domain's outputs read low at the level shifters. The routed sequencer leaks 17.7 nA
+at fast, 2.9 nA at tt and 0.36 nA at slow in the power-down bench, and the macro reads 48.5 nA at
+fast. A one-cycle EN pulse no longer produces a BIAS_EN pulse, because the header turns off at
+once.
+
+What failed on the way:
+
+- The gated kit-cell domain does not power up in ngspice. A rail ramp of anything from 1 ns to
+  10 us ends in "timestep too small", with the header, with an ideal conductance, and at ss,
+  -20 C even from an ideal 100 ns source ramp. gmin, KLU, maxord=1, itl4, a larger header and
+  more rail capacitance did not help; only reltol 5e-3 got through. So the power-down and ramps
+  benches never power the domain up, and the wake bench keeps the RTL through d_cosim with the
+  header and the always-on cells in its Icarus model (`tb/lb_seq_gated.sv`). The self-checking
+  bench powers the domain up from a lost state 12 times, and the reset test checks that reset is
+  held until the rail is up. The rail's rise (about 6 ns at tt in a run without the always-on
+  cells) enters that model as a 50 ns bound; it is not measured on the routed domain.
+- Clock edges into the unpowered domain stopped the transient at ss, 85 C at the domain's clock
+  buffer. The always-on nor2b now gates the clock, so no input of the off domain moves.
+- An hv NMOS discharge switch stopped a tt, 85 C run at an RST_N edge and lost the power-down
+  operating point at ss. The rhigh resistor replaced it; it costs 1.2 uA of DVDD only while the
+  domain is awake. The power-down bench gives Newton a nodeset of the sleeping sequencer.
+- With `uic` and DVDD stepped to full at t = 0, the ramps bench failed at its first time point at
+  tt. In the DVDD-first case DVDD and RST_N now ramp from 10 to 20 us.
+- A supply ramp inside `optran` let the power-down operating point pass, but the state it found
+  put VCE near 0 on every device (0.0018 V), which would have hidden the junction rows. It was
+  taken out.
+- Icarus prints a "sorry" line for every timing path of the kit's flop models, so the build takes
+  only the always-on cells' models into `build/tb/aon_cells.v`.
+
+### Wake bench at fast: no power-down state with the drawn PTAT generator
+Once lb_ptat was simulated extracted, the wake bench at fast (and at ff, 85 C, 3.0 V) stopped at
+its operating point: Newton, gmin and source stepping failed, and ngspice's fallback transient
+started from their last iterate and stopped with "timestep too small" at an npn13G2 of the PTAT
+core. The bench now finds the power-down state with a transient from the nodesets straight away
+(`optran 0 0 0 0.1u 100u 0`), as the other benches do.
+
 ### Op-amp: VCE with an output at a rail
 No bench drove an output to a rail until the overload bench. With INP - INN at -0.4 V at
 mid-supply, tt, OUT sat at 0.108 V, A3's output gate GN rose to 3.12 V and its direct cascode's
