@@ -15,8 +15,9 @@ clamp and raises VALID.
 ```
             +-----------+   BIAS_EN, REL    +-------------+   ENH/ENHB, RELH/RELHB
  EN, CLK -->|  lb_seq   |--> kit buffers -->| lb_lvlshift |----------------------------+
- RST_N      | (1.2 V)   |--> VALID          |   (x2)      |                            |
-            +-----------+                   +-------------+                            |
+ RST_N      | (1.2 V,   |--> VALID          |   (x2)      |                            |
+            | gated)    |                   +-------------+                            |
+            +-----------+                                                              |
                                                                                        v
                      +---------+  IB1..IB4  +-----------+  VSW, VCQ               (all blocks)
                      | lb_ptat |----------->| lb_swbias |----------+
@@ -102,7 +103,9 @@ the closest space beside a wide Metal1 line is 0.73 um (M1.e asks 0.22 um).
 | `lb_lvlshift` | `src/lb_lvlshift.sp` | 1.2 V to 3.3 V enable shifter, low whenever its input is low or DVDD is absent |
 | `lb_clamp` | `src/lb_clamp.sp` | sg13_hv transmission gate from OUT to REF |
 | `lilbeat_core` | `src/lilbeat_core.sp` | analog top level: instances and estimated wire loads |
-| `lb_seq` | `rtl/lb_seq.sv` | wake-up sequencer (SystemVerilog) |
+| `lb_seq` | `rtl/lb_seq.sv` | wake-up sequencer (SystemVerilog), routed with the kit's stock OpenROAD flow |
+| `lb_seq_aon` | `rtl/lb_seq_aon.sv` | the sequencer's always-on kit cells: header control, reset held until the rail is up, clock stopped into the off domain |
+| `lb_seqpwr` | `src/lb_seqpwr.sp` | hv PMOS header and rail discharge around the routed sequencer, which is off in power-down |
 
 Every block is hand-written SPICE, with the reason for each device size beside it.
 
@@ -116,15 +119,16 @@ script (`benches/post_*.py`, on `python/lbmeas`) measures what a deck can't.
 |---|---|---|
 | `ia_ac` | gain | signed differential gain at 10 Hz, negative when OUT is in antiphase with INP - INN |
 | `ia_tran` | gain_typical | 2 mVpp, 10 Hz differential sine; the 10 Hz components of OUT - REF and INP - INN over the last two periods |
-| `noise` | noise, noise_stretch, noise_low_cm | `.noise` of the whole amplifier with its sources, 0.5 to 150 Hz, input-referred; lists the largest contributors |
+| `noise` | noise, noise_stretch, noise_low_cm, noise_cm08, noise_cm08_stretch | `.noise` of the whole amplifier with its sources, 0.5 to 150 Hz, input-referred, at mid-supply, near ground and at CM 0.8 V; lists the largest contributors |
 | `gm_flat` | gm_flat, vce_cm, vbe_reverse_cm | one op-amp in a gain of 5 whose far end tracks CM; loop gain at 10 kHz (gm / 2 pi f Cc) through a slow CM ramp, a DC sweep for junctions and offset from 1.2 to 2.0 V |
 | `stability` | pm_a1, pm_a2, pm_a3 | each loop broken by a voltage and a current injection (Middlebrook), A1 and A2 also together in common and differential mode; 10 Hz loop gain |
 | `cmrr` | cmrr | 30 mismatch samples; differential and common-mode gain at 50 Hz, split between the input op-amps and the network |
-| `wake` | wake_time, wake_settle, vce_wake, bias_phase_current, wake_order, wake_* | the sequencer's RTL in Icarus through d_cosim on a 32.768 kHz clock; EN at 100 us with 50 mV across the inputs; each op-amp's wake order from VBNC and the I R of its folding sources |
+| `wake` | wake_time, wake_settle, vce_wake, bias_phase_current, wake_order, wake_* | the sequencer's RTL with its header and always-on cells in Icarus through d_cosim on a 32.768 kHz clock; EN at 100 us with 50 mV across the inputs; each op-amp's wake order from VBNC and the I R of its folding sources |
 | `startup` | startup, startup_fast_low_supply | PTAT generator from its zero-current state, enable through a kit buffer and a level shifter, loaded as in the amplifier |
 | `supply` | supply_current | AVDD current over 1 ms with no signal |
-| `powerdown` | powerdown_current, powerdown_clamped, vbe_reverse_powerdown, vce_powerdown | pin currents with logic low; junctions at mid-supply and over the input range |
-| `ramps` | ramp_* | AVDD with DVDD absent, and DVDD with logic low before AVDD |
+| `powerdown` | powerdown_current, powerdown_clamped, vbe_reverse_powerdown, vce_powerdown | pin currents with the routed sequencer as kit cells on DVDD, clock running, EN low; the DVDD pin and the sequencer's share printed apart; junctions at mid-supply and over the input range |
+| `overload` | overload_vce | +/-0.6 V differential at CM 0.2 V, AVDD/2 and AVDD - 0.2 V, and each input alone at AVSS and at AVDD; largest VCE of any npn13G2 at every time step, and OUT's recovery to within 1 % |
+| `ramps` | ramp_* | AVDD with DVDD absent, and DVDD with logic low before AVDD, the routed sequencer on DVDD |
 | `headroom` | none (design review R15, R20, R26) | VDS - VDSsat of the output stacks and the mirror, output gate drive and quiescent current; probes devices by name, so run with `--schematic` |
 | `model` | model_noise, model_noise_total | `model/characterise.py`: one transistor run a corner gives gain, poles, noise, supply and power-down currents; fits `model/lilbeat.va` and runs its `.noise` |
 | `opamp_loop` | pm_unity (`signoff/lb_opamp.toml`) | the drawn op-amp as a unity-gain follower, both injections, biased by the drawn lb_ptat and lb_swbias |
@@ -152,11 +156,24 @@ Verilog-A model, with its CMRR set to the 66 dB limit (not in CI, about 8 s):
 
 It printed a gain of 4.99998 and 250.5 uV of 50 Hz residue at OUT (50.1 uV input-referred).
 
+Plot the input noise against common mode, 0.2 V to AVDD - 0.2 V in 0.3 V steps at tt (not in
+CI, eleven noise runs, about 10 minutes on one core):
+
+    make noise-cm
+
+It runs `signoff sim` on a configuration that adds `benches/noise_cm.sp` to `signoff/lilbeat.toml`,
+so the op-amps and bias cells are extracted, and writes `doc/lb_noise_cm.csv` (with the command,
+configuration and corner in its header) and `doc/lb_noise_cm.png`.
+
 Run the tests of the measurement code:
 
     make test
 
 To run one bench at one corner while you work, use `make sim BENCH=noise CORNER=tt`.
+`make rtl` compiles the sequencer for d_cosim, runs the stock OpenROAD flow on it (`flow/run.py`,
+about a minute) and turns the routed netlist into a subcircuit of kit cells,
+`build/seq/lb_seq.spice`, with `tools/seq_spice.py`. That subcircuit is generated in the build
+and never committed.
 `make layout` draws the op-amp (`layout/lb_opamp.py`) and the bias blocks (`layout/lb_bias.py`),
 both run by `$PYTHON_EXE`, which has the `klayout` module, into `build/gds/`, and writes the
 netlists that the benches simulate for them: Magic's extraction through `signoff extract`, with
