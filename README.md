@@ -157,7 +157,7 @@ Verilog-A model, with its CMRR set to the 66 dB limit (not in CI, about 8 s):
 It printed a gain of 4.99998 and 250.5 uV of 50 Hz residue at OUT (50.1 uV input-referred).
 
 Plot the input noise against common mode, 0.2 V to AVDD - 0.2 V in 0.3 V steps at tt (not in
-CI, eleven noise runs, about 10 minutes on one core):
+CI; eleven noise runs, each with its own operating point):
 
     make noise-cm
 
