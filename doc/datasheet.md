@@ -43,8 +43,8 @@ resistance, not part of the macro.
 | AVDD | supply | analog | 3.0 to 3.6 V | amplifier, bias and level-shifter supply |
 | AVSS | ground | | 0 V | common ground of both domains |
 | DVDD | supply | logic | 1.08 to 1.32 V | sequencer and enable-buffer supply |
-| INP | input | AVDD | 0 V to AVDD | non-inverting input |
-| INN | input | AVDD | 0 V to AVDD | inverting input |
+| INP | input | AVDD | 0 V to AVDD; specified noise from 1.1 V to AVDD - 0.2 V | non-inverting input |
+| INN | input | AVDD | 0 V to AVDD; specified noise from 1.1 V to AVDD - 0.2 V | inverting input |
 | REF | input | AVDD | AVDD/2 | output reference, from a low-impedance source |
 | OUT | output | AVDD | REF + 5 (INP - INN) | amplifier output, clamped to REF while powered down |
 | EN | input | DVDD | 0 or DVDD | wake request, synchronised inside |
@@ -53,10 +53,27 @@ resistance, not part of the macro.
 | VALID | output | DVDD | 0 or DVDD | high once OUT has settled after a wake-up |
 
 INP and INN may sit anywhere from 0 V to AVDD without harm to the input junctions, and each
-op-amp's input transconductance holds over that whole range. The first stage repeats the common
-mode at O1 and O2, though, so near ground A1 and A2 reach the bottom of their output swing and
-the amplifier loses its gain: the noise bench reads 25 to 45 uVrms at 0.2 V of common mode and
-1.6 to 5.1 mVrms at 0 V.
+op-amp's input transconductance holds over that whole range. The amplifier's noise and gain,
+though, depend on the input common mode, as the curve below shows:
+
+| input common mode | input noise, 0.5 to 150 Hz, tt | gain |
+|---|---|---|
+| 1.1 V to AVDD - 0.2 V | 1.43 to 1.50 uVrms | 5 |
+| 0.5 to 0.8 V | about 13.5 uVrms | 5 |
+| 0.2 V | 69.6 mVrms | lost |
+
+The specified 2 uVrms therefore holds from 1.1 V of common mode up to AVDD - 0.2 V. Below the
+handover at about 1 V the lower pair takes the signal through the PMOS level-shift followers,
+whose 1/f noise and shift resistors set the figure. Below about 0.5 V, A1 and A2 can no longer
+pull O1 and O2 down, because their output gates are clamped to keep every npn13G2 under 1.3 V of
+VCE when an output is driven to a rail. Keep the electrodes' common mode between 1.1 V and
+AVDD - 0.2 V, for example near AVDD/2 through a bias network or a right-leg drive.
+
+![Input noise against common mode, tt](lb_noise_cm.png)
+
+The curve and its table (`lb_noise_cm.csv`) come from `make noise-cm`, which runs
+`benches/noise_cm.sp` with `signoff sim` at tt in 0.3 V steps, with the op-amps and bias cells
+extracted. Between the points the curve is not measured.
 
 The analog core (`lilbeat_core`) takes BIAS_EN and REL from the sequencer at DVDD levels. If you
 drive the core without `lb_seq`, BIAS_EN powers the bias and the input op-amps, and REL enables
