@@ -149,6 +149,13 @@ switches, A3 is off and OUT is tied to REF by the clamp. Any logic input at 0 V,
 leaves the amplifier powered down and clamped, so you can bring up the two supplies in either
 order.
 
+In power-down the sequencer is switched off too. It sits behind an hv PMOS header on DVDD, and
+four always-on kit cells turn the header off once EN and BIAS_EN are both low, stop the clock
+into the switched domain and hold its reset until its rail is up again. A resistor discharges
+the rail, so the domain's outputs read low at the level shifters. The switched domain starts
+from reset on every wake. An EN pulse shorter than one clock cycle is ignored, because the header
+turns off again at once.
+
 The sequencer `lb_seq` steps through five states on rising edges of CLK. EN passes through two
 flip-flops before the state machine sees it, and the outputs are registered.
 
@@ -172,6 +179,18 @@ the mirror's cascode gate at 90 % to the first folding source at 10 % of its cur
 When EN falls, REL and VALID fall together on the third clock edge, and BIAS_EN falls one cycle
 later. If EN falls during BIAS or SETTLE, the sequencer goes to DRAIN in the same way. RST_N low
 forces every output low at once and returns the sequencer to OFF.
+
+## Overload
+
+A differential input beyond about +/-0.33 V, an electrode off or a common mode near a rail drives
+an op-amp's output to a rail. Each op-amp clamps its NMOS output gate at a level taken from its
+input pair's tail, so no npn13G2 sees more than 1.3 V of VCE. The overload bench drives +/-0.6 V
+differential at CM 0.2 V, AVDD/2 and AVDD - 0.2 V, and each input alone at AVSS and at AVDD with
+the other at mid-supply, each for 200 us with 10 us edges. The largest VCE is in the table above
+(project row overload_vce), and OUT comes back within 1 % of its final value 80 us (fast) to
+141 us (slow) after each overload ends. A common-mode step much faster than the bench's 10 us
+edges (1.45 V in 1 us) lifts the lower pair's VCE above 1.3 V for a few microseconds, because its
+cascode gate lags, so keep the electrodes' common-mode steps slower than that.
 
 ## Curves
 
