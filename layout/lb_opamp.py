@@ -58,7 +58,8 @@ ROWS = [
 FINGERS = {"MCDA": 6, "MCDB": 6, "MCLA": 6, "MCLB": 6, "MGD1": 4, "MGD2": 2, "MGL1": 4,
            "MGL2": 2, "MCP2": 2, "MPA1": 2, "MAB1": 3, "MAB2": 3, "MAR": 3,
            "MAC1": 4, "MAC2": 4, "MPR2": 2, "MMC1": 2, "MMC2": 2, "TGP1": 2, "TGN1": 2,
-           "MQC": 2, "MCB": 3, "MFDA": 4, "MFDB": 4, "MPD": 8, "MFS1": 2, "MFS2": 2}
+           "MQC": 2, "MCB": 3, "MFDA": 4, "MFDB": 4, "MPD": 8, "MFS1": 2, "MFS2": 2,
+           "MLS1": 2, "MLS2": 2}
 
 # Miller caps from the bottom right, each block a 2 x 2 grid with joined plates
 CAPS = [["CC2A", "CC2B", "CC2C", "CC2D"], ["CC1A", "CC1B", "CC1C", "CC1D"]]

@@ -111,19 +111,19 @@ XQL2B FLB BLN TL AVSS npn13G2 Nx=1 selft=0
 * current times rppd rises hot while VSG falls
 * Below the handover the source's noise current flows through XRLS1 into the lower pair's base,
 * so each source copies the degenerated VBP reference (IR 0.255 V) at twice its length and width.
-* Undegenerated 8u/16u on VBQ gave 27 uVrms at CM 0.8 V, tt. The followers' own 1/f comes next
-* (6.4 uVrms each in one op-amp), but their gate sits on INP and INB: at 40u/40u the idle,
-* clamped follower loaded A1's feedback node, and A1's phase margin fell from 64 to 57 degrees.
+* Undegenerated 8u/16u on VBQ gave 27 uVrms at CM 0.8 V, tt. The followers' own 1/f comes next,
+* and their gate sits on INP and INB, where gate area loads A1's feedback node: 10u/10u gave
+* 6.4 uVrms each in one op-amp, and at 40u/40u A1's phase margin fell from 64 to 57 degrees.
 XMFS1 BLP VBP SFS1 AVDD sg13_hv_pmos w=32u l=64u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u
 XRFS1 AVDD SFS1 AVSS rppd w=3u l=144.24u b=19   ; 255 kOhm
 XRLS1 BLP XLP AVSS rppd w=1u l=141.61u b=5   ; 220 kOhm
-XMLS1 AVSS INP XLP XLP sg13_hv_pmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u   ; gate area for 1/f at low CM
+XMLS1 AVSS INP XLP XLP sg13_hv_pmos w=20u l=20u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.58u   ; 3.3 uVrms of 1/f at CM 0.8 V for 2 degrees of A1's margin
 * clamp: a second follower from VCLG on the same source, so BLP <= about AVDD - 0.4 V
 XMLC1 AVSS VCLG XLP XLP sg13_hv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMFS2 BLN VBP SFS2 AVDD sg13_hv_pmos w=32u l=64u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u
 XRFS2 AVDD SFS2 AVSS rppd w=3u l=144.24u b=19
 XRLS2 BLN XLN AVSS rppd w=1u l=141.61u b=5
-XMLS2 AVSS INB XLN XLN sg13_hv_pmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+XMLS2 AVSS INB XLN XLN sg13_hv_pmos w=20u l=20u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.58u
 XMLC2 AVSS VCLG XLN XLN sg13_hv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * clamp reference: VCLG = AVDD - 0.4 V - I R - VSG, made like the shifter at half current
 XRCL  AVDD CL1 AVSS rhigh w=1u l=146.59u b=3
