@@ -462,6 +462,40 @@ started from their last iterate and stopped with "timestep too small" at an npn1
 core. The bench now finds the power-down state with a transient from the nodesets straight away
 (`optran 0 0 0 0.1u 100u 0`), as the other benches do.
 
+### Op-amp: noise below the handover
+Below the handover at about 1 V of common mode the signal reaches the lower pair through the PMOS
+level-shift followers and their 220 kOhm I R shift. At CM 0.8 V, tt, the amplifier read 27.07
+uVrms with its gain intact, and no bench had looked there. The largest term was the 1/f current of
+the shift sources XMFS1/2 (8u/16u on VBQ, no degeneration), which flows through the shift
+resistor into the lower pair's bases. The project row noise_cm08 (3.0 uVrms at CM 0.8 V, every
+corner) guards the repair, with 2.0 uVrms as a stretch row.
+
+| attempt | change | CM 0.8 V, tt | CM 0.8 V, fast | mid-supply, fast | A1 margin, fast | kept |
+|---|---|---|---|---|---|---|
+| 0 | first cut | 27.3 uVrms | | 1.540 | 62.3 deg | |
+| 1 | XMFS1/2 32u/64u on VBP with 255 kOhm of 3 um rppd (IR 0.255 V), 16 times the gate area | 13.52 | 15.31 | 1.542 | 62.3 | yes |
+| 2 | followers XMLS1/2 at 40u/40u | | | | 57.1 at tt | no |
+| 3 | followers XMLS1/2 at 20u/20u in two fingers | 7.65 | 8.74 | 1.541 | 61.4 | yes |
+| 4 | shift resistors XRLS1/2 (and the clamp replica) in 3 um rppd | -0.03 % | -0.7 % | | -2.6 at tt | no |
+| 5 | XMLS1 40u/40u, XMLS2 20u/20u | 6.78 | 8.07 | +4.5 % at tt | -1.0 | no |
+
+Attempts 1, 3 and the row itself are on the extracted op-amps; 4 and 5 on the schematic, against
+a schematic baseline of 7.72 (tt) and 8.81 uVrms (fast). The followers are the largest term after
+attempt 1: each contributes 3.27 uVrms at 20u/20u (6.44 at 10u/10u). Their gate area can't grow
+further, because the follower on the inverting input loads A1's feedback node: 40u/40u cost A1 7
+degrees of margin. A wider and shorter follower of the same area is quieter (40u/10u 2.61 uVrms),
+but its VSG falls by 0.16 V and VLS would leave its window (design review R13). In attempt 4 the
+shift resistor's thermal noise outweighs its 1/f, so the wider resistor bought almost nothing and
+its capacitance cost margin; at fast it also lost the operating points at CM 0.1 V and 0 V.
+Attempt 5 raised the mid-supply noise and would give the followers a systematic offset.
+
+With ideal MOS devices one op-amp reads about 2.24 uVrms at CM 0.8 V, tt: the thermal noise of
+the shift resistors (0.79 uVrms each) and of the degeneration (0.75 each), the lower pair's
+base-current 1/f through 220 kOhm (0.67 a device) and the summing mirror (0.49 each). A1 and A2
+together then give about 3.2 uVrms, so the 3.0 uVrms row is out of reach with this level shift,
+not only the 2.0 uVrms stretch. The architecture's estimate of 2.4 to 2.9 uVrms left out the lower
+pair's base-current 1/f. The row stays in `signoff/pending` with its figure.
+
 ### Op-amp: VCE with an output at a rail
 No bench drove an output to a rail until the overload bench. With INP - INN at -0.4 V at
 mid-supply, tt, OUT sat at 0.108 V, A3's output gate GN rose to 3.12 V and its direct cascode's
