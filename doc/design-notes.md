@@ -472,7 +472,7 @@ corner) guards the repair, with 2.0 uVrms as a stretch row.
 
 | attempt | change | CM 0.8 V, tt | CM 0.8 V, fast | mid-supply, fast | A1 margin, fast | kept |
 |---|---|---|---|---|---|---|
-| 0 | first cut | 27.3 uVrms | | 1.540 | 62.3 deg | |
+| 0 | before the repair | 27.3 uVrms | 30.6 | 1.540 | 62.6 deg | |
 | 1 | XMFS1/2 32u/64u on VBP with 255 kOhm of 3 um rppd (IR 0.255 V), 16 times the gate area | 13.52 | 15.31 | 1.542 | 62.3 | yes |
 | 2 | followers XMLS1/2 at 40u/40u | | | | 57.1 at tt | no |
 | 3 | followers XMLS1/2 at 20u/20u in two fingers | 7.65 | 8.74 | 1.541 | 61.4 | yes |
