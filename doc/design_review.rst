@@ -226,7 +226,7 @@ listed in ``signoff/pending``.
    * - R29
      - below the handover the 1/f current of the undegenerated shifter sources XMFS1/2 reaches the lower pair's bases through the 220 kOhm shift: 27.07 uVrms at CM 0.8 V, tt
      - high
-     - XMFS1/2 32u/64u on VBP with 255 kOhm of rppd (w = 3 um, IR 0.255 V): 27.3 to 13.5 uVrms at tt; the followers are now the largest term
+     - XMFS1/2 32u/64u on VBP with 255 kOhm of rppd (w = 3 um, IR 0.255 V), then the followers XMLS1/2 at 20u/20u: 27.3 to 13.5 to 7.65 uVrms at tt (design notes, "Op-amp: noise below the handover")
      - project rows noise_cm08 (3.0 uVrms, binding) and noise_cm08_stretch (2.0 uVrms); both not met and listed in ``signoff/pending`` with their attempts; ``make noise-cm`` writes the datasheet's noise-against-CM curve (``doc/lb_noise_cm.csv``)
    * - R30
      - CI took 359 CPU-minutes on a clean clone, two to three hours on a 2-core machine
