@@ -79,6 +79,28 @@ def test_raw_cut_short_fails(tmp_path):
         raw.read(str(empty))
 
 
+def test_first_point_of_a_transient(tmp_path):
+    path = tmp_path / "tran.raw"
+    path.write_bytes(_binary_raw(["time", "v(a)"], [[0, 2], [1e-6, 7], [2e-6, 9]]))
+    point = raw.first_point(raw.read_one(str(path)))
+    assert list(point.scale) == [0]
+    assert list(point["a"]) == [2]
+
+
+def test_first_point_needs_a_transient_from_zero(tmp_path):
+    late = tmp_path / "late.raw"
+    late.write_bytes(_binary_raw(["time", "v(a)"], [[1e-6, 2], [2e-6, 7]]))
+    with pytest.raises(RawError):
+        raw.first_point(raw.read_one(str(late)))
+    sweep = tmp_path / "sweep.raw"
+    sweep.write_bytes(_binary_raw(["v-sweep", "v(a)"], [[0, 2], [0.05, 7]]))
+    with pytest.raises(RawError):
+        raw.first_point(raw.read_one(str(sweep)))
+    empty = raw.Plot("tran", "real", ["time", "v(a)"], np.empty((0, 2)))
+    with pytest.raises(RawError):
+        raw.first_point(empty)
+
+
 def test_raw_from_ngspice(tmp_path):
     assert shutil.which("ngspice"), "ngspice is missing"
     deck = _write(tmp_path / "rc.sp", """rc divider

@@ -77,6 +77,15 @@ def read_one(path, plot_name=None):
     return plots[-1]
 
 
+def first_point(plot):
+    """The plot cut to its first point: for a transient, the operating point at time 0."""
+    if len(plot.data) == 0:
+        raise RawError(f"plot {plot.name!r} has no points")
+    if plot.names[0].strip().lower() != "time" or plot.scale[0] != 0:
+        raise RawError(f"plot {plot.name!r} is not a transient from time 0")
+    return Plot(plot.name, plot.flags, plot.names, plot.data[:1])
+
+
 def _read_plot(blob, position, path):
     header = {}
     names = []
