@@ -12,7 +12,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     devices = netlist.flatten([os.path.join(folder, "run.sp")], ["npn13g2"])
     print(f"{len(devices)} npn13G2 devices")
-    mid = raw.read_one(os.path.join(folder, "powerdown_mid.raw"))
+    mid = raw.first_point(raw.read_one(os.path.join(folder, "powerdown_mid.raw")))
     vce, vce_device, _, _ = junctions.junction_extremes(mid, devices)
     print(f"power-down, mid-supply: largest VCE {vce:.4f} V at {vce_device}")
     print(f"vce_mid_v = {vce:.4f}")

@@ -29,9 +29,13 @@ XSEQ dvdd_seq 0 clk rst_n en bias_en rel valid lb_seqpwr
 .nodeset v(xseq.sleep)={dvdd} v(xseq.xaon.rail_low)={dvdd} v(xseq.vdds)=0 v(xseq.drst_n)=0
 .nodeset v(xseq.dclk)=0 v(bias_en)=0 v(rel)=0 v(valid)=0
 
-.save i(vavdd) i(vdvdd) i(vseq) v(out) v(ref)
 .control
 set num_threads=1
+
+* pin currents, and every node at the operating point
+* The transient's first point is the power-down operating point, so the junctions at mid-supply
+* come from it and no separate op is run.
+save all
 tran 10u 1m 0 10u
 meas tran iavdd avg i(vavdd) from=0.5m to=1m
 meas tran idvdd avg i(vdvdd) from=0.5m to=1m
@@ -45,11 +49,10 @@ echo "idvdd_na = $&idvdd_na"
 echo "iseq_na = $&iseq_na"
 echo "out_minus_ref_mv = $&clamp_mv"
 
-* junctions over the input common mode
-save all
-op
-let vmax = v(avdd)
 write powerdown_mid.raw
+
+* junctions over the input common mode
+let vmax = v(avdd)[0]
 dc vcm 0 $&vmax 0.05
 write powerdown_cm.raw
 .endc
