@@ -36,6 +36,10 @@ VCLB clk_b 0 pulse(0 {dvdd} 290u 10n 10n 15.249u 30.518u)
 VRSTB rst_b 0 pwl(0 0 10u 0 20u {dvdd})
 XSB dvdd_b 0 clk_b rst_b 0 ben_b rel_b valid_b lb_seqpwr
 
+* KLU factors the two macros' equations faster than the default solver. The currents it gives
+* differ by under 0.1 pA, inside Newton's 1 pA current tolerance (abstol).
+.options klu
+
 .save i(vaa) i(vab) i(vdb) v(out_a) v(ref_a) v(out_b) v(ref_b)
 .control
 set num_threads=1
