@@ -40,7 +40,7 @@ AOUT [d_valid d_rel d_bias_en] [valid rel bias_en] logic_out
 .nodeset v(xcore.xlsb.y)={vdd} v(xcore.xlsr.y)={vdd} v(xcore.xlsb.x)=0 v(xcore.xlsr.x)=0
 .nodeset v(xcore.enh)=0 v(xcore.enhb)={vdd} v(xcore.relh)=0 v(xcore.relhb)={vdd}
 
-* KLU factors the 7,800 equations faster than the default solver, for the same figures
+* KLU factors the 7,800 equations faster than the default solver
 .options klu
 
 .control
