@@ -37,6 +37,9 @@ VREL rel 0 {dvdd}
 .nodeset v(xcore.xlsb.y)={vdd} v(xcore.xlsr.y)={vdd} v(xcore.xlsb.x)=0 v(xcore.xlsr.x)=0
 .nodeset v(xcore.enh)=0 v(xcore.enhb)={vdd} v(xcore.relh)=0 v(xcore.relhb)={vdd}
 
+* KLU factors the 7,800 equations faster than the default solver
+.options klu
+
 .control
 set num_threads=1
 
