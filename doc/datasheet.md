@@ -58,9 +58,9 @@ though, depend on the input common mode, as the curve below shows:
 
 | input common mode | input noise, 0.5 to 150 Hz, tt | gain |
 |---|---|---|
-| 1.1 V to AVDD - 0.2 V | 1.43 to 1.50 uVrms | 5 |
-| 0.5 to 0.8 V | about 13.5 uVrms | 5 |
-| 0.2 V | 69.6 mVrms | lost |
+| 1.1 V to AVDD - 0.2 V | 1.43 to 1.53 uVrms | 5 |
+| 0.5 to 0.8 V | 7.7 to 8.7 uVrms | 5 |
+| 0.2 V | 115 mVrms | lost |
 
 The specified 2 uVrms therefore holds from 1.1 V of common mode up to AVDD - 0.2 V. Below the
 handover at about 1 V the lower pair takes the signal through the PMOS level-shift followers,
