@@ -43,9 +43,8 @@ XSB dvdd_b 0 clk_b rst_b 0 ben_b rel_b valid_b lb_seqpwr
 .save i(vaa) i(vab) i(vdb) v(out_a) v(ref_a) v(out_b) v(ref_b)
 .control
 set num_threads=1
-* The run starts powered down, where Newton converges; the 200 us transient in steps of at most
-* 0.1 us stands in only if it fails (ngspice's default of 10 us ends unsettled).
-optran 1 1 1 0.1u 200u 0
+* ramp both macros up from zero
+* uic starts every node at 0 V with the supplies off, so no operating point is solved.
 tran 1u 350u uic
 meas tran ia avg i(vaa) from=300u to=350u
 meas tran ib avg i(vab) from=300u to=350u

@@ -25,8 +25,7 @@ ACLK clk_rate d_clk bench_clock
 * The RTL stands in here, header and always-on cells included (tb/lb_seq_gated.sv), because
 * every wake row reads AVDD, OUT or the enables' timing and none depends on the logic's supply.
 * The powerdown and ramps benches put the routed netlist on DVDD.
-* One threshold: a band between in_low and in_high passes X to the RTL, and 0-X-1 would
-* count as two rising edges.
+* One threshold for EN and RST_N: a band between in_low and in_high would pass X to the RTL.
 AIN [en rst_n] [d_en d_rst_n] logic_in
 .model logic_in adc_bridge in_low={0.5 * dvdd} in_high={0.5 * dvdd} rise_delay=1n fall_delay=1n
 ASEQ [d_en d_rst_n d_clk] [d_valid d_rel d_bias_en] null lb_seq_rtl
