@@ -725,6 +725,14 @@ What was changed, with every row, corner, sample and fault kept:
 - The noise post script found each device's total in quadratic time over 34,000 vectors, about
   5 minutes a run; it now indexes the raw file once.
 
+- The wake bench's clock reaches only the RTL, so it is now a logic oscillator (`d_osc`) instead
+  of a pulse source, whose every edge stopped the analog solver (about 2,000 time points a run).
+  Its edges sit where the pulse crossed DVDD/2 behind the bridge's 1 ns. The wake bench uses KLU
+  and halves its CPU time; a few figures moved by one unit in their last digit.
+- The power-down bench reads the junctions at mid-supply from the first point of its transient
+  instead of a second `op`, which went through gmin stepping again to the same state. Ramps and
+  overload use KLU.
+
 Attempts that were dropped:
 
 - Newton or gmin stepping from a nodeset of the whole awake state failed, or found a different
@@ -742,7 +750,23 @@ Attempts that were dropped:
   mid-supply point at 50 us moved from 1.42693 to 1.42432 uVrms with OUT 0.41 mV off. Stability at
   50 us moved pm_a1 by 0.023 deg with A3's output 0.56 mV off.
 - KLU stops `.noise` in ngspice 45, so the noise and model benches keep the default solver. In
-  gm_flat it lost the operating point at fast.
+  gm_flat it lost the operating point at fast. In the power-down bench at fast, 85 C, its dynamic
+  gmin stepping failed with a singular matrix at an rppd node of the gain network, and the run
+  took longer.
+- Steps of 50 us in the power-down bench and 2 us in the ramps bench moved the sequencer's current
+  (2.93264 to 2.93126 nA, and 9.0344 to 8.96544 nA on DVDD first), because the clock edges inside
+  the averaging windows need the small steps.
+- With XSPICE devices in a deck, ngspice lowers trtol from 7 to 1 for the whole circuit. Setting it
+  back (`set xtrtol=7`) cut the wake bench to about 60 s a run, but moved vce_max_v at slow from
+  1.1190 to 1.1184 V.
+- A 10 us operating-point transient in the overload bench moved its per-overload VCE lines by up to
+  0.4 mV.
+
+One awake operating point stayed fragile through this work. On the tree with the 10u/10u
+followers and the wire loads of the 434 x 841 um op-amp, the overload and ia_ac benches at slow
+stopped at the first time point of their operating-point transient, with every node NaN and
+ngspice naming a dummy npn13G2 of the PTAT core. With the followers at 20u/20u both run at slow.
+The cause was not found.
 
 ## Model
 
