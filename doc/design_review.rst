@@ -217,7 +217,7 @@ listed in ``signoff/pending``.
      - the power-down bench had no logic on DVDD; the routed sequencer as kit cells leaks 533 nA at ff, 85 C, 1.32 V (macro about 556 nA against 200 nA)
      - high
      - the sequencer sits behind an hv PMOS header with four always-on kit cells (header control, the domain's reset held until its rail is up, the clock stopped into the off domain) and a rhigh rail discharge; the flow's routed netlist becomes a kit-cell subcircuit in the build (``tools/seq_spice.py``)
-     - row powerdown_current with the routed cells on DVDD and CLK running (48.5 nA at fast, 17.7 nA of it the sequencer); ramp rows likewise; ``make seq-tb`` (12 power-ups from a lost state) and ``make seq-reset`` (reset held until the rail is up). The wake bench keeps the RTL with the header modelled, because ngspice does not power the kit-cell domain up; ``signoff/pending`` lists it
+     - row powerdown_current with the routed cells on DVDD and CLK running (41.3 nA at fast, 17.7 nA of it the sequencer); ramp rows likewise; ``make seq-tb`` (12 power-ups from a lost state) and ``make seq-reset`` (reset held until the rail is up). The wake bench keeps the RTL with the header modelled, because ngspice does not power the kit-cell domain up; ``signoff/pending`` lists it
    * - R28
      - an output at a rail drives its output gate to the other rail and lifts the folding node: 2.40 V of VCE on A3's direct pair at tt (2.815 V on A1 and A2 at CM 0.2 V)
      - high

@@ -36,59 +36,65 @@ difference stage with four 100 kOhm resistors, so OUT = REF + 5 (INP - INN).
 
 ## Results
 
-The figures come from `signoff run signoff/lilbeat.toml` at the corners tt (3.3 V, 27 C), slow
-(ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives). A1, A2 and A3 are
-simulated from the extraction of the drawn op-amp; the bias, level shifters, gain network and
-clamp from their schematics, with estimated wire loads. The sign-off's own table
-(`build/signoff/lilbeat/spec/table.md`) calls such a run "on the schematic", because those
-blocks have no layout in that configuration. The run that made the table below ended SIGNOFF
-PASS, and `signoff run signoff/lb_opamp.toml` ended SIGNOFF PASS. `signoff/pending` lists no
-open row.
+The figures come from `signoff run signoff/lilbeat.toml` in a clean-clone run of `.ci/run`, at
+the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C,
+bcs passives). A1, A2 and A3, the PTAT generator and the switch bias are simulated from the
+extraction of their layouts; the level shifters, gain network and clamp from their schematics,
+with wire loads estimated for the floorplan. The power-down and ramps benches carry the routed
+sequencer as kit cells on DVDD; the wake bench runs its RTL in Icarus. The sign-off's own table
+(`build/signoff/lilbeat/spec/table.md`) calls such a run "on the schematic", because some blocks
+have no layout. The run ended SIGNOFF OPEN: every binding row is met except the project row for
+noise at CM 0.8 V, which `signoff/pending` lists with its attempts. `signoff run
+signoff/lb_opamp.toml` ended SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 
 | figure | limit | value | worst corner | run (configuration, bench) | view | status |
 |---|---|---|---|---|---|---|
-| gain from a 10 Hz transient | 4.95 to 5.05 | 5.000 | tt (only) | `signoff/lilbeat.toml`, ia_tran | op-amps extracted | met |
-| gain at 10 Hz | 4.9 to 5.1 | 5.0001 | every corner | `signoff/lilbeat.toml`, ia_ac | op-amps extracted | met |
-| gain at ff, 85 C, 3.0 V, 2 ms after EN | 4.9 to 5.1 | 5.000 | fast, 3.0 V | `signoff/lilbeat.toml`, wake | op-amps extracted | met (project row) |
-| input noise, 0.5 to 150 Hz | 2.0 uVrms | 1.34 (slow) to 1.54 | fast | `signoff/lilbeat.toml`, noise | op-amps extracted | met |
-| input noise, stretch | 1.0 uVrms | 1.34 (slow) to 1.54 | fast | `signoff/lilbeat.toml`, noise | op-amps extracted | not met (stretch, gates nothing) |
-| input noise at CM 0, 0.1 and 0.2 V, stretch | 3.0 uVrms | 1561 (fast) to 5052 | tt | `signoff/lilbeat.toml`, noise | op-amps extracted | not met (stretch, gates nothing): A1 and A2 saturate at CM 0 V |
-| gm spread over CM 0 V to AVDD | 25 % | 4.9 (tt) to 7.4 | fast | `signoff/lilbeat.toml`, gm_flat | op-amps extracted | met |
-| largest VCE over the CM sweep | 1.3 V | 1.08 (fast) to 1.24 | slow | `signoff/lilbeat.toml`, gm_flat | op-amps extracted | met |
-| largest VCE at ss, -20 C, 3.6 V | 1.3 V | 1.236 | slow, 3.6 V | `signoff/lilbeat.toml`, gm_flat | op-amps extracted | met (project row) |
-| phase margin, A1 and A2 | 55 deg | 62.6 to 64.5 | fast | `signoff/lilbeat.toml`, stability | op-amps extracted | met |
-| phase margin, A3 | 55 deg | 69.5 to 73.4 | fast | `signoff/lilbeat.toml`, stability | op-amps extracted | met |
-| CMRR at 50 Hz, worst of 30 samples | 66 dB | 74.3 (sample 23) to 111.8 | tt (only) | `signoff/lilbeat.toml`, cmrr | op-amps extracted | met |
-| VALID after EN | 1 ms | 0.795 | every corner | `signoff/lilbeat.toml`, wake | op-amps extracted | met |
-| OUT settling at VALID | 5 mV | 0.0001 | fast | `signoff/lilbeat.toml`, wake | op-amps extracted | met |
-| largest VCE over power-down and wake-up | 1.3 V | 1.07 (fast) to 1.12 | slow | `signoff/lilbeat.toml`, wake | op-amps extracted | met |
-| wake order: summing mirror biased before the folding sources | at least 0 us | 2.70 (fast) to 7.01 us | fast | `signoff/lilbeat.toml`, wake | op-amps extracted | met (project row) |
-| AVDD current in the bias phase | 90 uA | 45.5 (slow) to 80.4 | fast | `signoff/lilbeat.toml`, wake | op-amps extracted | met |
-| PTAT start-up | 200 us | 1.13 (fast) to 1.58 | slow | `signoff/lilbeat.toml`, startup | op-amps extracted | met |
-| PTAT start-up at ff, 85 C, 3.0 V | 200 us | 0.748 | fast, 3.0 V | `signoff/lilbeat.toml`, startup | op-amps extracted | met (project row) |
-| supply current, awake | 90 uA | 88.1 | tt (only) | `signoff/lilbeat.toml`, supply | op-amps extracted | met |
-| power-down current at 85 C | 200 nA | 7.2 (slow) to 22.9 | fast | `signoff/lilbeat.toml`, powerdown | op-amps extracted | met |
-| AVDD current after either supply ramp | 200 nA | 6.6 (slow) to 23.1 | fast | `signoff/lilbeat.toml`, ramps | op-amps extracted | met |
-| phase margin of the drawn op-amp as a follower | 55 deg | 64.5 to 66.7 | fast | `signoff/lb_opamp.toml`, opamp_loop | op-amp and bias extracted | met |
-| sequencer bench failures | 0 | 0 (482 checks) | no corner | `signoff/lilbeat.toml`, seq_tb | RTL in Icarus | met |
-| sequencer outputs unknown after reset | 0 | 0 | no corner | `signoff/lilbeat.toml`, seq_reset | RTL in Icarus | met |
+| gain from a 10 Hz transient | 4.95 to 5.05 | 5.000 | tt (only) | `signoff/lilbeat.toml`, ia_tran | op-amps and bias extracted | met |
+| gain at 10 Hz | 4.9 to 5.1 | 5.0001 to 5.0003 | slow | `signoff/lilbeat.toml`, ia_ac | op-amps and bias extracted | met |
+| gain at ff, 85 C, 3.0 V, 2 ms after EN | 4.9 to 5.1 | 5.000 | fast, 3.0 V | `signoff/lilbeat.toml`, wake | op-amps and bias extracted | met (project row) |
+| input noise, 0.5 to 150 Hz | 2.0 uVrms | 1.39 (slow) to 1.54 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | met |
+| input noise, stretch | 1.0 uVrms | 1.39 (slow) to 1.54 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing) |
+| input noise at CM 0, 0.1 and 0.2 V, stretch | 3.0 uVrms | 115,000 (tt) to 341,000 | slow | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing): A1 and A2 can't pull their outputs below about 0.5 V |
+| input noise at CM 0.8 V | 3.0 uVrms | 7.70 (tt) to 11.62 | slow | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (project row, in `signoff/pending`) |
+| input noise at CM 0.8 V, stretch | 2.0 uVrms | 7.70 (tt) to 11.62 | slow | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing) |
+| gm spread over CM 0 V to AVDD | 25 % | 5.0 (tt) to 7.6 | fast | `signoff/lilbeat.toml`, gm_flat | op-amps and bias extracted | met |
+| largest VCE over the CM sweep | 1.3 V | 1.08 (fast) to 1.24 | slow | `signoff/lilbeat.toml`, gm_flat | op-amps and bias extracted | met |
+| largest VCE at ss, -20 C, 3.6 V | 1.3 V | 1.236 | slow, 3.6 V | `signoff/lilbeat.toml`, gm_flat | op-amps and bias extracted | met (project row) |
+| largest VCE with the inputs overloaded or at a rail | 1.3 V | 1.146 (tt) to 1.277 | fast | `signoff/lilbeat.toml`, overload | op-amps and bias extracted | met (project row) |
+| phase margin, A1 and A2 | 55 deg | 61.4 to 62.4 | fast | `signoff/lilbeat.toml`, stability | op-amps and bias extracted | met |
+| phase margin, A3 | 55 deg | 69.2 to 72.7 | fast | `signoff/lilbeat.toml`, stability | op-amps and bias extracted | met |
+| CMRR at 50 Hz, worst of 30 samples | 66 dB | 70.0 (sample 4) to 129.5 | tt (only) | `signoff/lilbeat.toml`, cmrr | op-amps and bias extracted | met |
+| VALID after EN | 1 ms | 0.795 | every corner | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
+| OUT settling at VALID | 5 mV | 0.0001 | fast | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
+| largest VCE over power-down and wake-up | 1.3 V | 1.08 (fast) to 1.13 | slow | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
+| wake order: summing mirror biased before the folding sources | at least 0 us | 4.38 (fast) to 13.4 us | fast | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met (project row) |
+| AVDD current in the bias phase | 90 uA | 45.1 (slow) to 80.0 | fast | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
+| PTAT start-up | 200 us | 1.40 (fast) to 1.92 | slow | `signoff/lilbeat.toml`, startup | op-amps and bias extracted | met |
+| PTAT start-up at ff, 85 C, 3.0 V | 200 us | 1.058 | fast, 3.0 V | `signoff/lilbeat.toml`, startup | op-amps and bias extracted | met (project row) |
+| supply current, awake | 90 uA | 88.2 | tt (only) | `signoff/lilbeat.toml`, supply | op-amps and bias extracted | met |
+| power-down current at 85 C, AVDD and DVDD | 200 nA | 7.8 (slow) to 41.3 | fast | `signoff/lilbeat.toml`, powerdown | op-amps and bias extracted, sequencer routed as kit cells | met |
+| AVDD and DVDD current after either supply ramp | 200 nA | 6.8 (slow) to 48.7 | fast | `signoff/lilbeat.toml`, ramps | op-amps and bias extracted, sequencer routed as kit cells | met |
+| phase margin of the drawn op-amp as a follower | 55 deg | 63.6 to 66.4 | fast | `signoff/lb_opamp.toml`, opamp_loop | op-amp and bias extracted | met |
+| sequencer bench failures | 0 | 0 (598 checks) | no corner | `signoff/lilbeat.toml`, seq_tb | RTL and always-on cells in Icarus | met |
+| sequencer outputs unknown after reset | 0 | 0 | no corner | `signoff/lilbeat.toml`, seq_reset | RTL and always-on cells in Icarus | met |
 | routed sequencer: setup slack, hold slack, violations | 0 ns, 0 ns, 0 | 30514 ns, 0.127 ns, 0 | slow and fast Liberty, 5 % derate | `signoff/lilbeat.toml`, seq_flow | routed | met |
-| Verilog-A model against the transistors, integrated noise | 1.5 dB | 0.13 (slow) to 0.16 | fast | `signoff/lilbeat.toml`, model | model and transistors (op-amps extracted) | met |
-| the model's integrated input noise | 2.0 uVrms | 1.32 (slow) to 1.52 | fast | `signoff/lilbeat.toml`, model | model | met (project row) |
+| Verilog-A model against the transistors, integrated noise | 1.5 dB | 0.136 (tt) to 0.155 | fast | `signoff/lilbeat.toml`, model | model and transistors (op-amps and bias extracted) | met |
+| the model's integrated input noise | 2.0 uVrms | 1.37 (slow) to 1.51 | fast | `signoff/lilbeat.toml`, model | model | met (project row) |
 
 The small-signal benches (ia_ac, noise, stability) run `.ac` and `.noise` after a transient
 operating point, which leaves a small error in ngspice's npn13G2 (0.23 % on the gain and 0.7 % on
 the noise in one run at tt; see `doc/design-notes.md`). The CMRR bench takes its
-common-mode gain from a transient for that reason.
+common-mode and differential gains from one transient for that reason. Its worst sample is set by
+the gain network's resistor mismatch (70.0 dB for the network alone on sample 4); the input
+op-amps' term is 93 dB or more on every sample.
 
-The op-amp (394 x 806 um) and its bias blocks lb_ptat (107 x 201 um) and lb_swbias (95 x 173 um) are
-drawn, and pass DRC, LVS and extraction in `signoff run signoff/lb_opamp.toml`. That configuration
-simulates the drawn op-amp as a follower with all three blocks extracted. Its locked row still
-describes the bias as the schematic's, but the sign-off judges a drawn block's row on the extracted
-view only when every block of its bench is drawn. The macro's benches in `signoff/lilbeat.toml` keep
-the bias blocks as schematics. `make rules` measures two of the kit's rules on each GDS: the largest
-distance from N+ outside NWell to a substrate tie is 10.2 um in the op-amp (LU.b allows 20 um), and
-the closest space beside a wide Metal1 line is 0.73 um (M1.e asks 0.22 um).
+The op-amp (434 x 841 um) and its bias blocks lb_ptat (107 x 201 um) and lb_swbias (95 x 173 um)
+are drawn, and pass DRC, LVS and extraction in `signoff run signoff/lb_opamp.toml`. That
+configuration simulates the drawn op-amp as a follower with all three blocks extracted, and the
+macro's configuration simulates all three extracted in every bench. `make rules` measures two of
+the kit's rules on each GDS: the largest distance from N+ outside NWell to a substrate tie is
+10.2 um in the op-amp (LU.b allows 20 um), and the closest space beside a wide Metal1 line is
+0.73 um (M1.e asks 0.22 um).
 
 ![Op-amp layout](doc/lb_opamp_layout.png)
 
@@ -139,7 +145,9 @@ script (`benches/post_*.py`, on `python/lbmeas`) measures what a deck can't.
 ## Set-up
 
 The project needs these tools on the PATH: ngspice 45 with the IHP SG13G2 kit under
-`$PDK_ROOT`, Icarus Verilog, Python 3.11 with the packages in `requirements.txt`, and
+`$PDK_ROOT`, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME` (for the sequencer), OpenVAF (for the model), a Python with the `klayout` module as
+`$PYTHON_EXE` (for the layouts), Python 3.11 with the packages in `requirements.txt`, and
 `signoff`, the sign-off command. `signoff` runs every bench at the typical, slow and fast
 corners and holds each figure to the specification's limits. Only its last line counts: only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in
@@ -191,6 +199,24 @@ the repeated name, so it can't read `noise_mid.raw` or `noise_density.raw` at al
 an empty file, or one whose header is garbled, as a file with no vectors and raises no error,
 while a measurement here must fail on a missing or garbled input. spicelib is in
 `requirements.txt` only for the comparison (`tests/test_raw_spicelib.py`).
+
+### CI run time
+
+CI must end within two hours on a 2-core machine, so its CPU time is measured as well as its
+result. Each tree below ran `.ci/run` on a clean clone with an empty HOME under `/usr/bin/time`,
+one after the other on the 8-core development host with nothing else running:
+
+| tree | commit | CPU time, user + sys | wall time, 8 cores | result |
+|---|---|---|---|---|
+| before the run-cost work | 7175cc4 | 13,874 s (231 min) | 2,182 s (36.4 min) | SIGNOFF PASS (both), tests pass |
+| this tree | 4e3f450 | 5,593 s (93.2 min) | 1,002 s (16.7 min) | SIGNOFF OPEN (lilbeat), SIGNOFF PASS (lb_opamp), tests pass |
+
+The ratio is 0.40 (5,593 s against 13,874 s). The newer tree was timed first and the older one
+straight after it. Later commits change only documents and the wording of `signoff/pending`. On 2 cores the newer tree's CPU time is
+about 47 minutes of wall time at best. The design notes ("Run cost") list what was changed, with
+every row, corner, sample and fault kept, and the attempts that were dropped. The newer tree also
+runs more than the older one: the overload bench, the CM 0.8 V noise point, the routed sequencer
+in the power-down and ramps benches, and the flow inside `make rtl` as well as in its own bench.
 
 ## Documents
 

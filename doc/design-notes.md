@@ -427,7 +427,7 @@ always-on kit cells on DVDD (`rtl/lb_seq_aon.sv`): a nor2 turns the header off o
 BIAS_EN are both low, an inverter and a nor2b hold the domain in reset until its rail is up, and
 a second nor2b stops the clock into the domain while it is off. A 0.98 MOhm rhigh discharges the
 rail, so the domain's outputs read low at the level shifters. The routed sequencer leaks 17.7 nA
-at fast, 2.9 nA at tt and 0.36 nA at slow in the power-down bench, and the macro reads 48.5 nA at
+at fast, 2.9 nA at tt and 0.36 nA at slow in the power-down bench, and the macro reads 41.3 nA at
 fast. A one-cycle EN pulse no longer produces a BIAS_EN pulse, because the header turns off at
 once.
 
@@ -495,6 +495,13 @@ base-current 1/f through 220 kOhm (0.67 a device) and the summing mirror (0.49 e
 together then give about 3.2 uVrms, so the 3.0 uVrms row is out of reach with this level shift,
 not only the 2.0 uVrms stretch. The architecture's estimate of 2.4 to 2.9 uVrms left out the lower
 pair's base-current 1/f. The row stays in `signoff/pending` with its figure.
+
+In the clean-clone CI run of the merged tree the row reads 7.70 (tt), 8.85 (fast) and 11.62 uVrms
+(slow). The slow figure is 66 % above the 6.98 uVrms that attempt 3 read on its own branch, whose
+only differences for this bench were the older wire loads and a 200 us operating-point transient.
+The CM 0.8 V point alone, rerun by hand from the CI's slow run folder with 200 and 300 us
+transients, gives 11.6074 uVrms both times, so the state is settled. The cause of the difference
+was not found.
 
 ### Op-amp: VCE with an output at a rail
 No bench drove an output to a rail until the overload bench. With INP - INN at -0.4 V at
@@ -700,6 +707,11 @@ awake operating point of the macro with extracted op-amps costs 1.5 to 2.5 CPU-m
 nearly half of a 100 us operating-point transient is its first 10 us (ia_ac at tt: 4159 Newton
 iterations at 100 us, 3159 at 50 us, 2100 at 10 us). So the work went into the number of
 operating points that each bench pays for.
+
+Measured as the README describes, on clean clones one after the other with nothing else
+running, `.ci/run` took 13,874 CPU-s on commit 7175cc4 and 5,593 CPU-s on commit 4e3f450, a
+ratio of 0.40, although the newer tree runs the overload bench, the CM 0.8 V noise point and the
+routed sequencer as well.
 
 What was changed, with every row, corner, sample and fault kept:
 
