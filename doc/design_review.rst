@@ -241,7 +241,7 @@ listed in ``signoff/pending``.
    * - R32
      - at reltol 1e-4 the tolerance on OUT (about 165 uV) exceeds the 50 Hz output being measured (about 96 uV)
      - medium
-     - none needed: the three worst samples at reltol 1e-6 agree within 0.01 dB (76.5907 to 76.5918 dB for the worst)
+     - none needed: the three worst samples of the earlier op-amp agree within 0.01 dB at reltol 1e-6 (76.5907 to 76.5918 dB for the worst); with the present op-amp sample 28 (70.73 dB) reads the same, while samples 4 and 24 find no operating point at 1e-6
      - design notes, "CMRR at a tighter simulator tolerance"
    * - R33
      - DRL loop with 1 MOhm averaging resistors can't reach 45 degrees

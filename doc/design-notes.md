@@ -415,6 +415,14 @@ common-mode gain is a Fourier integral over a whole period, so the tolerance of 
 averages out, and the small change comes from the differential gain. Each run at 1e-6 took
 about 280 CPU-s, roughly four times a run at 1e-4, so the bench keeps 1e-4.
 
+The op-amp's output-gate clamp and larger followers redrew the samples. In the clean-clone CI run
+of commit 4e3f450 the worst three are sample 4 (69.97 dB), 28 (70.73 dB) and 24 (74.79 dB), each
+set by the gain network's term. They were run again by hand the same way. Sample 28 reads 70.7331
+dB at 1e-6 as at 1e-4, to every printed digit, with KLU and with the default solver. Samples 4 and
+24 found no operating point at 1e-6: the 100 us operating-point transient failed with either
+solver, so the bench printed no figure. Their figures at 1e-6 are therefore not known, and the
+check of the 1 dB question rests on samples 1, 17, 21 and 28.
+
 ### Sequencer: leakage on DVDD in power-down
 The power-down bench drove BIAS_EN and REL from sources, so the row never counted the sequencer
 that sits on DVDD. The routed sequencer (66 kit cells, 14 flops) as the kit's cell netlists, in
