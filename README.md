@@ -211,6 +211,11 @@ one after the other on the 8-core development host with nothing else running:
 | before the run-cost work | 7175cc4 | 13,874 s (231 min) | 2,182 s (36.4 min) | SIGNOFF PASS (both), tests pass |
 | this tree | 4e3f450 | 5,593 s (93.2 min) | 1,002 s (16.7 min) | SIGNOFF OPEN (lilbeat), SIGNOFF PASS (lb_opamp), tests pass |
 
+A last clean-clone run of commit 5d72e6b, which differs from 4e3f450 only in documents and the
+pending list's wording, ended the same way (SIGNOFF OPEN and SIGNOFF PASS, tests pass, exit 0) in
+6,666 CPU-s and 1,209 s of wall time; one other simulation shared the host for part of it, so it
+is not one of the two timed runs.
+
 The ratio is 0.40 (5,593 s against 13,874 s). The newer tree was timed first and the older one
 straight after it. Later commits change only documents and the wording of `signoff/pending`. On 2 cores the newer tree's CPU time is
 about 47 minutes of wall time at best. The design notes ("Run cost") list what was changed, with
