@@ -36,6 +36,14 @@ module lb_seq_reset_tb;
         .valid  (gated_valid)
     );
 
+    // run the bench clock for a number of whole cycles
+    task automatic clock_cycles(input int cycles);
+        repeat (cycles) begin
+            #(HALF_PERIOD_NS) clk = 1'b1;
+            #(HALF_PERIOD_NS) clk = 1'b0;
+        end
+    endtask
+
     // mark each output of the gated sequencer that is X or Z
     task automatic sample_gated(input string when);
         logic [2:0] outputs;
@@ -69,24 +77,15 @@ module lb_seq_reset_tb;
         expect_reset_held($sformatf("%s, rail rising", what));
         #(gated.RAIL_RISE_NS);
         sample_gated($sformatf("%s, rail up", what));
-        repeat (4) begin
-            #(HALF_PERIOD_NS) clk = 1'b1;
-            #(HALF_PERIOD_NS) clk = 1'b0;
-        end
+        clock_cycles(4);
         sample_gated($sformatf("%s, 4 cycles later", what));
         gated_rst_n = 1'b1;
-        repeat (30) begin
-            #(HALF_PERIOD_NS) clk = 1'b1;
-            #(HALF_PERIOD_NS) clk = 1'b0;
-        end
+        clock_cycles(30);
         sample_gated($sformatf("%s, 30 cycles after RST_N high", what));
 
         // drain to OFF, so the header turns off again
         gated_en = 1'b0;
-        repeat (6) begin
-            #(HALF_PERIOD_NS) clk = 1'b1;
-            #(HALF_PERIOD_NS) clk = 1'b0;
-        end
+        clock_cycles(6);
         sample_gated($sformatf("%s, drained", what));
         if (gated.powered !== 1'b0) begin
             reset_early++;
@@ -121,19 +120,13 @@ module lb_seq_reset_tb;
         sample("in reset, before any clock edge");
 
         // clock a few cycles in reset
-        repeat (3) begin
-            #(HALF_PERIOD_NS) clk = 1'b1;
-            #(HALF_PERIOD_NS) clk = 1'b0;
-        end
+        clock_cycles(3);
         sample("in reset, after 3 clock cycles");
 
         // release with EN low and run on
         en = 1'b0;
         rst_n = 1'b1;
-        repeat (4) begin
-            #(HALF_PERIOD_NS) clk = 1'b1;
-            #(HALF_PERIOD_NS) clk = 1'b0;
-        end
+        clock_cycles(4);
         sample("4 cycles after release");
 
         // the gated sequencer has been off since the start, its registers lost
