@@ -211,13 +211,13 @@ one after the other on the 8-core development host with nothing else running:
 | before the run-cost work | 7175cc4 | 13,874 s (231 min) | 2,182 s (36.4 min) | SIGNOFF PASS (both), tests pass |
 | this tree | 4e3f450 | 5,593 s (93.2 min) | 1,002 s (16.7 min) | SIGNOFF OPEN (lilbeat), SIGNOFF PASS (lb_opamp), tests pass |
 
-A last clean-clone run of commit 5d72e6b, which differs from 4e3f450 only in documents and the
-pending list's wording, ended the same way (SIGNOFF OPEN and SIGNOFF PASS, tests pass, exit 0) in
-6,666 CPU-s and 1,209 s of wall time; one other simulation shared the host for part of it, so it
-is not one of the two timed runs.
+A last clean-clone run of commit 99e2bc3, which differs from 4e3f450 in documents, the pending
+list's wording and a clock task in the reset test, ended the same way (SIGNOFF OPEN and SIGNOFF
+PASS, tests pass, exit 0) in 6,671 CPU-s (6,581 s user, 90 s sys) and 1,239 s of wall time. It
+ran alone but not straight after the older tree, so it is not one of the two timed runs.
 
 The ratio is 0.40 (5,593 s against 13,874 s). The newer tree was timed first and the older one
-straight after it. Later commits change only documents and the wording of `signoff/pending`. On 2 cores the newer tree's CPU time is
+straight after it. Later commits change only documents, the wording of `signoff/pending` and the reset test's clock loop. On 2 cores the newer tree's CPU time is
 about 47 minutes of wall time at best. The design notes ("Run cost") list what was changed, with
 every row, corner, sample and fault kept, and the attempts that were dropped. The newer tree also
 runs more than the older one: the overload bench, the CM 0.8 V noise point, the routed sequencer
