@@ -101,6 +101,23 @@ def test_first_point_needs_a_transient_from_zero(tmp_path):
         raw.first_point(empty)
 
 
+def test_window_of_a_plot_keeps_its_ends():
+    plot = raw.Plot("tran", "real", ["time", "v(a)"],
+                    np.array([[0, 1], [1e-6, 2], [2e-6, 3], [3e-6, 4]], dtype=float))
+    part = raw.between(plot, 1e-6, 2e-6)
+    assert list(part.scale) == [1e-6, 2e-6]
+    assert list(part["a"]) == [2, 3]
+    assert list(raw.between(plot, 0, 3e-6)["a"]) == [1, 2, 3, 4]
+
+
+def test_window_with_fewer_than_two_points_fails():
+    plot = raw.Plot("tran", "real", ["time", "v(a)"],
+                    np.array([[0, 1], [1e-6, 2], [2e-6, 3]], dtype=float))
+    for start, stop in ((0.5e-6, 1.5e-6), (3e-6, 4e-6), (2e-6, 1e-6)):
+        with pytest.raises(RawError):
+            raw.between(plot, start, stop)
+
+
 def test_raw_from_ngspice(tmp_path):
     assert shutil.which("ngspice"), "ngspice is missing"
     deck = _write(tmp_path / "rc.sp", """rc divider

@@ -86,6 +86,17 @@ def first_point(plot):
     return Plot(plot.name, plot.flags, plot.names, plot.data[:1])
 
 
+def between(plot, start, stop):
+    """The plot cut to the points with start <= scale <= stop; fewer than two points fail."""
+    if not start < stop:
+        raise RawError(f"window {start} to {stop} is empty")
+    scale = np.real(plot.scale)
+    inside = (scale >= start) & (scale <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise RawError(f"plot {plot.name!r} has fewer than two points from {start} to {stop}")
+    return Plot(plot.name, plot.flags, plot.names, plot.data[inside])
+
+
 def _read_plot(blob, position, path):
     header = {}
     names = []
