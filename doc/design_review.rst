@@ -268,3 +268,8 @@ listed in ``signoff/pending``.
      - medium
      - only the output gates are clamped (R28)
      - row gain and project row gain_fast_low_supply; row noise at slow (1.340 uVrms)
+   * - R38
+     - lower pair's collectors lag TL at the handover: 1.48 V VCE, ss, -20 C, 3.6 V
+     - high
+     - 0.87 pF cmim from TL to GTL; 5 nA pull-up on the relay's diode RLY
+     - rows cm_ramp_vce, cm_step_vce, their slow 3.6 V rows, overload_vce_slow_high_supply

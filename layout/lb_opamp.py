@@ -30,6 +30,7 @@ ROWS = [
                "MB2", "MSPC", "MBQ", "MSA1", "MT3", "MSA2", "MBP2", "MBD2", "MGY4"]),
     ("nmisc", ["MKP", "MGB", "MES", "MQC", "MBPC", "MNCD", "MBDC", "MNA1", "MNA2", "MFN",
                "MMC1", "MMC2", "MGC", "MNO"]),
+    ("prelay", ["MPU1", "MPU2"]),
     ("mirror0", ["MM1", "MM2", "MM2", "MM1"]),
     ("mirror1", ["MM2", "MM1", "MM1", "MM2"]),
     ("quad0", ["dummy"] * 4 + [6] + ["dummy"] * 4),
@@ -61,11 +62,13 @@ FINGERS = {"MCDA": 6, "MCDB": 6, "MCLA": 6, "MCLB": 6, "MGD1": 4, "MGD2": 2, "MG
            "MQC": 2, "MCB": 3, "MFDA": 4, "MFDB": 4, "MPD": 8, "MFS1": 2, "MFS2": 2,
            "MLS1": 2, "MLS2": 2}
 
-# Miller caps from the bottom right, each block a 2 x 2 grid with joined plates
-CAPS = [["CC2A", "CC2B", "CC2C", "CC2D"], ["CC1A", "CC1B", "CC1C", "CC1D"]]
+# Miller caps from the bottom right, then the lower shift's speed-up caps, each block a 2 x 2
+# grid with joined plates
+CAPS = [["CC2A", "CC2B", "CC2C", "CC2D"], ["CC1A", "CC1B", "CC1C", "CC1D"],
+        ["CSA", "CSB", "CSC", "CSD"]]
 
 # Nets whose vertical spine runs at the right edge, beside the caps; the rest run at the left.
-RIGHT = ["OUT", "CZ1", "CZ2", "GP", "GN", "AVDD"]
+RIGHT = ["OUT", "CZ1", "CZ2", "GP", "GN", "AVDD", "TL", "GTL"]
 
 # ---------------------------------------------------------------------------------------------
 # rules and pitches (um)
@@ -523,7 +526,7 @@ def ties(drawing, channels, x_start, x_end):
 
 
 # ---------------------------------------------------------------------------------------------
-# Miller caps: 2 x 2 cmim a block, plates joined, tabs at the right edge
+# Caps: 2 x 2 cmim a block, plates joined, tabs at the right edge
 
 def plan_caps(devices):
     blocks = []

@@ -22,6 +22,15 @@ XMT3  T IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4
 * held by leakage alone above the handover, and transient operating points stopped with
 * "timestep too small" at fast and slow.
 XMKP  ES IB AVSS AVSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+* relay pull-up on RLY, two 0.5u/100u on VBQ in series (about 5 nA, W/L a hundredth of the VBQ
+* reference): at the slow corner T stays below VCQ - VT at mid-supply, so XMES passes the keeper's
+* current from T and QS is off. RLY was then held by leakage alone (about 2e11 Ohm) at whatever
+* the wake left, and with the speed-up caps on TL that state cost A1 and A2 most of their loop
+* gain (1.3 % of closed-loop gain, 9.4 uVrms of noise). The pull-up holds RLY at AVDD, and the relay
+* off, while QS is off, and takes 5 nA from QS's current when it conducts. A sink on QS's collector
+* held RLY too, but its current added to the relay's and left TL's idle hold without margin at fast.
+XMPU1 PU VBQ AVDD AVDD sg13_hv_pmos w=0.5u l=100u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+XMPU2 RLY VBQ PU AVDD sg13_hv_pmos w=0.5u l=100u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
 * 1 uA into the degenerated PMOS reference VBP
 XMBP1 NBP IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMBP2 NBP IB AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -182,6 +191,16 @@ XMGY1 AVSS TL XGL XGL sg13_hv_pmos w=1u l=16u ng=1 as=0.29p ad=0.29p ps=2.58u pd
 XMGY2 YGL YGL XGL XGL sg13_hv_pmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 XMGY3 GTL GTL YGL YGL sg13_hv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
 XMGY4 GTL IB AVSS AVSS sg13_hv_nmos w=1u l=16u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* speed-up caps across the lower shift, 0.87 pF in four 12 um cmim
+* When the lower pair takes the tail, TL falls by a VBE and a catch VSG (1.3 V at ss, -20 C,
+* 3.6 V) in under a microsecond, and the 0.125 uA sink moved GTL (about 0.2 pF) at 0.6 V/us: VGL
+* stayed on the cap and the collectors lagged, 1.48 V of VCE. The caps take about 80 % of TL's
+* step straight to GTL, the chain then sets its DC level again. T never steps (it follows the
+* common mode), so the direct shift has none. Bottom plate, with its substrate capacitance, on TL.
+XCSA GTL TL cap_cmim w=12u l=12u
+XCSB GTL TL cap_cmim w=12u l=12u
+XCSC GTL TL cap_cmim w=12u l=12u
+XCSD GTL TL cap_cmim w=12u l=12u
 * cap replica: VCAP = AVDD - 0.38 V - VSGC - VSGF, so a capped folding node sits near
 * AVDD - 0.4 V (IR 0.255 V plus 0.15 V for the source); cascode replica at 1/3 width
 XRCP  AVDD CP1 AVSS rhigh w=1u l=129.09u b=3

@@ -27,7 +27,7 @@ XRN O1 FB1 FB2 O2 N3 P3 OUT REF AVSS lb_rnet
 XCLP OUT REF AVDD AVSS RELHB RELH lb_clamp
 
 * estimated wire loads
-* Floorplan: A1 (mirrored), A2 and A3 side by side, each 434 x 841 um with its pins on the bottom
+* Floorplan: A1 (mirrored), A2 and A3 side by side, each 434 x 851 um with its pins on the bottom
 * edge, and a 250 um strip below them for the gain network, bias, shifters and clamp, with the
 * network between A1's and A2's inputs. Each load is the route's Manhattan length at about
 * 0.2 fF/um of Metal2 over field.

@@ -58,9 +58,9 @@ though, depend on the input common mode, as the curve below shows:
 
 | input common mode | input noise, 0.5 to 150 Hz, tt | gain |
 |---|---|---|
-| 1.1 V to AVDD - 0.2 V | 1.43 to 1.53 uVrms | 5 |
-| 0.5 to 0.8 V | 7.7 to 8.7 uVrms | 5 |
-| 0.2 V | 115 mVrms | lost |
+| 1.1 V to AVDD - 0.2 V | 1.42 to 1.53 uVrms | 5 |
+| 0.5 to 0.8 V | 8.0 to 8.3 uVrms | 5 |
+| 0.2 V | 24 mVrms | lost |
 
 The specified 2 uVrms therefore holds from 1.1 V of common mode up to AVDD - 0.2 V. Below the
 handover at about 1 V the lower pair takes the signal through the PMOS level-shift followers,
@@ -110,36 +110,41 @@ and bias extracted". Rows that are not met are listed in `signoff/pending` with 
 | figure | limit | value | worst corner | run (configuration, bench) | view | status |
 |---|---|---|---|---|---|---|
 | gain from a 10 Hz transient | 4.95 to 5.05 | 5.000 | tt (only) | `signoff/lilbeat.toml`, ia_tran | op-amps and bias extracted | met |
-| gain at 10 Hz | 4.9 to 5.1 | 5.0001 to 5.0003 | slow | `signoff/lilbeat.toml`, ia_ac | op-amps and bias extracted | met |
+| gain at 10 Hz | 4.9 to 5.1 | 5.0001 to 5.0002 | slow | `signoff/lilbeat.toml`, ia_ac | op-amps and bias extracted | met |
 | gain at ff, 85 C, 3.0 V, 2 ms after EN | 4.9 to 5.1 | 5.000 | fast, 3.0 V | `signoff/lilbeat.toml`, wake | op-amps and bias extracted | met (project row) |
-| input noise, 0.5 to 150 Hz | 2.0 uVrms | 1.39 (slow) to 1.54 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | met |
-| input noise, stretch | 1.0 uVrms | 1.39 (slow) to 1.54 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing) |
-| input noise at CM 0, 0.1 and 0.2 V, stretch | 3.0 uVrms | 115,000 (tt) to 341,000 | slow | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing): A1 and A2 can't pull their outputs below about 0.5 V |
-| input noise at CM 0.8 V | 3.0 uVrms | 7.70 (tt) to 11.62 | slow | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (project row, in `signoff/pending`) |
-| input noise at CM 0.8 V, stretch | 2.0 uVrms | 7.70 (tt) to 11.62 | slow | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing) |
-| gm spread over CM 0 V to AVDD | 25 % | 5.0 (tt) to 7.6 | fast | `signoff/lilbeat.toml`, gm_flat | op-amps and bias extracted | met |
-| largest VCE over the CM sweep | 1.3 V | 1.08 (fast) to 1.24 | slow | `signoff/lilbeat.toml`, gm_flat | op-amps and bias extracted | met |
-| largest VCE at ss, -20 C, 3.6 V | 1.3 V | 1.236 | slow, 3.6 V | `signoff/lilbeat.toml`, gm_flat | op-amps and bias extracted | met (project row) |
-| largest VCE with the inputs overloaded or at a rail | 1.3 V | 1.146 (tt) to 1.277 | fast | `signoff/lilbeat.toml`, overload | op-amps and bias extracted | met (project row) |
-| phase margin, A1 and A2 | 55 deg | 61.4 to 62.4 | fast | `signoff/lilbeat.toml`, stability | op-amps and bias extracted | met |
-| phase margin, A3 | 55 deg | 69.2 to 72.7 | fast | `signoff/lilbeat.toml`, stability | op-amps and bias extracted | met |
-| CMRR at 50 Hz, worst of 30 samples | 66 dB | 70.0 (sample 4) to 129.5 | tt (only) | `signoff/lilbeat.toml`, cmrr | op-amps and bias extracted | met |
+| input noise, 0.5 to 150 Hz | 2.0 uVrms | 1.35 (slow) to 1.54 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | met |
+| input noise, stretch | 1.0 uVrms | 1.35 (slow) to 1.54 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing) |
+| input noise at CM 0, 0.1 and 0.2 V, stretch | 3.0 uVrms | 131,000 (tt) to 208,000 | slow | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing): A1 and A2 can't pull their outputs below about 0.5 V |
+| input noise at CM 0.8 V | 3.0 uVrms | 7.03 (slow) to 8.80 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (project row, in `signoff/pending`) |
+| input noise at CM 0.8 V, stretch | 2.0 uVrms | 7.03 (slow) to 8.80 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing) |
+| gm spread over CM 0 V to AVDD | 25 % | 5.1 (tt) to 7.6 | fast | `signoff/lilbeat.toml`, gm_flat | op-amps and bias extracted | met |
+| largest VCE over the CM sweep | 1.3 V | 1.075 (fast) to 1.240 | slow | `signoff/lilbeat.toml`, gm_flat | op-amps and bias extracted | met |
+| largest VCE over the CM sweep at ss, -20 C, 3.6 V | 1.3 V | 1.236 | slow, 3.6 V | `signoff/lilbeat.toml`, gm_flat | op-amps and bias extracted | met (project row) |
+| largest VCE with the inputs overloaded or at a rail | 1.3 V | 1.146 (tt) to 1.277 | slow | `signoff/lilbeat.toml`, overload | op-amps and bias extracted | met (project row) |
+| largest VCE with the inputs overloaded, ss, -20 C, 3.6 V | 1.3 V | 1.271 | slow, 3.6 V | `signoff/lilbeat.toml`, overload | op-amps and bias extracted | met (project row) |
+| largest VCE, CM ramped from AVDD/2 to AVSS in 50 us and back | 1.3 V | 1.105 (fast) to 1.276 | slow | `signoff/lilbeat.toml`, cm_ramp | op-amps and bias extracted | met (project row) |
+| the same at ss, -20 C, 3.6 V | 1.3 V | 1.269 | slow, 3.6 V | `signoff/lilbeat.toml`, cm_ramp | op-amps and bias extracted | met (project row) |
+| largest VCE, CM stepped 1.45 V down from AVDD/2 in 1 us and back | 1.3 V | 1.129 (fast) to 1.276 | slow | `signoff/lilbeat.toml`, cm_ramp | op-amps and bias extracted | met (project row) |
+| the same at ss, -20 C, 3.6 V | 1.3 V | 1.254 | slow, 3.6 V | `signoff/lilbeat.toml`, cm_ramp | op-amps and bias extracted | met (project row) |
+| phase margin, A1 and A2 | 55 deg | 62.1 to 63.0 | slow | `signoff/lilbeat.toml`, stability | op-amps and bias extracted | met |
+| phase margin, A3 | 55 deg | 70.2 to 72.5 | fast | `signoff/lilbeat.toml`, stability | op-amps and bias extracted | met |
+| CMRR at 50 Hz, worst of 30 samples | 66 dB | 74.4 (sample 22) to 101.5 | tt (only) | `signoff/lilbeat.toml`, cmrr | op-amps and bias extracted | met |
 | VALID after EN | 1 ms | 0.795 | every corner | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
-| OUT settling at VALID | 5 mV | 0.0001 | fast | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
-| largest VCE over power-down and wake-up | 1.3 V | 1.08 (fast) to 1.13 | slow | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
-| wake order: summing mirror biased before the folding sources | at least 0 us | 4.38 (fast) to 13.4 us | fast | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met (project row) |
+| OUT settling at VALID | 5 mV | below 0.0001 | every corner | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
+| largest VCE over power-down and wake-up | 1.3 V | 1.072 (fast) to 1.128 | slow | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
+| wake order: summing mirror biased before the folding sources | at least 0 us | 4.40 (fast) to 13.4 us | fast | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met (project row) |
 | AVDD current in the bias phase | 90 uA | 45.1 (slow) to 80.0 | fast | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
 | PTAT start-up | 200 us | 1.40 (fast) to 1.92 | slow | `signoff/lilbeat.toml`, startup | op-amps and bias extracted | met |
-| PTAT start-up at ff, 85 C, 3.0 V | 200 us | 1.058 | fast, 3.0 V | `signoff/lilbeat.toml`, startup | op-amps and bias extracted | met (project row) |
+| PTAT start-up at ff, 85 C, 3.0 V | 200 us | 1.083 | fast, 3.0 V | `signoff/lilbeat.toml`, startup | op-amps and bias extracted | met (project row) |
 | supply current, awake | 90 uA | 88.2 | tt (only) | `signoff/lilbeat.toml`, supply | op-amps and bias extracted | met |
 | power-down current at 85 C, AVDD and DVDD | 200 nA | 7.8 (slow) to 41.3 | fast | `signoff/lilbeat.toml`, powerdown | op-amps and bias extracted, sequencer routed as kit cells | met |
 | AVDD and DVDD current after either supply ramp | 200 nA | 6.8 (slow) to 48.7 | fast | `signoff/lilbeat.toml`, ramps | op-amps and bias extracted, sequencer routed as kit cells | met |
-| phase margin of the drawn op-amp as a follower | 55 deg | 63.6 to 66.4 | fast | `signoff/lb_opamp.toml`, opamp_loop | op-amp and bias extracted | met |
+| phase margin of the drawn op-amp as a follower | 55 deg | 65.6 to 66.2 | fast | `signoff/lb_opamp.toml`, opamp_loop | op-amp and bias extracted | met |
 | sequencer bench failures | 0 | 0 (598 checks) | no corner | `signoff/lilbeat.toml`, seq_tb | RTL and always-on cells in Icarus | met |
 | sequencer outputs unknown after reset | 0 | 0 | no corner | `signoff/lilbeat.toml`, seq_reset | RTL and always-on cells in Icarus | met |
 | routed sequencer: setup slack, hold slack, violations | 0 ns, 0 ns, 0 | 30514 ns, 0.127 ns, 0 | slow and fast Liberty, 5 % derate | `signoff/lilbeat.toml`, seq_flow | routed | met |
-| Verilog-A model against the transistors, integrated noise | 1.5 dB | 0.136 (tt) to 0.155 | fast | `signoff/lilbeat.toml`, model | model and transistors (op-amps and bias extracted) | met |
-| the model's integrated input noise | 2.0 uVrms | 1.37 (slow) to 1.51 | fast | `signoff/lilbeat.toml`, model | model | met (project row) |
+| Verilog-A model against the transistors, integrated noise | 1.5 dB | 0.127 (slow) to 0.155 | fast | `signoff/lilbeat.toml`, model | model and transistors (op-amps and bias extracted) | met |
+| the model's integrated input noise | 2.0 uVrms | 1.33 (slow) to 1.51 | fast | `signoff/lilbeat.toml`, model | model | met (project row) |
 
 The small-signal benches (ia_ac, noise, stability) run `.ac` and `.noise` after a transient
 operating point, which leaves a small error in ngspice's npn13G2 (0.23 % on the gain and 0.7 %
@@ -190,10 +195,19 @@ an op-amp's output to a rail. Each op-amp clamps its NMOS output gate at a level
 input pair's tail, so no npn13G2 sees more than 1.3 V of VCE. The overload bench drives +/-0.6 V
 differential at CM 0.2 V, AVDD/2 and AVDD - 0.2 V, and each input alone at AVSS and at AVDD with
 the other at mid-supply, each for 200 us with 10 us edges. The largest VCE is in the table above
-(project row overload_vce), and OUT comes back within 1 % of its final value 80 us (fast) to
-141 us (slow) after each overload ends. A common-mode step much faster than the bench's 10 us
-edges (1.45 V in 1 us) lifts the lower pair's VCE above 1.3 V for a few microseconds, because its
-cascode gate lags, so keep the electrodes' common-mode steps slower than that.
+(project rows overload_vce and, at ss, -20 C, 3.6 V, overload_vce_slow_high_supply), and OUT
+comes back within 1 % of its final value 80 us (fast) to 168 us (ss, -20 C, 3.6 V) after each
+overload ends.
+
+The common mode may also move fast. The cm_ramp bench ramps both inputs from AVDD/2 to AVSS in
+50 us and back, which hands the tail from the direct pair to the lower pair and back, and then
+steps them 1.45 V down in 1 us and back. When the lower pair takes the tail its emitters fall by
+about 1.3 V in under a microsecond; a 0.87 pF capacitor carries that step to the lower cascodes'
+gate, so the collectors come down with the emitters. The largest VCE stays at or below 1.276 V at
+every corner and at ss, -20 C, 3.6 V (rows cm_ramp_vce and cm_step_vce in the table above); the
+figures above 1.2 V are the direct pair's settled VCE with the inputs at AVSS. Common-mode steps
+of up to 1.45 V in 1 us are therefore within the junction limit; larger or faster steps were not
+simulated.
 
 ## Curves
 

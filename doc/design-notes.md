@@ -540,10 +540,73 @@ about 7 % at fast, on one op-amp's schematic).
 Two limits remain. The clamp holds GN at or below about T + 1.2 V, so A1 and A2 cannot pull O1
 and O2 below about 0.5 V while they sink the second stage's current: the amplifier has its gain
 at CM 0.5 V and loses it at 0.2 V, where before the clamp it saturated with 2.4 to 2.8 V on the
-idle direct pair. And a fast common-mode step drives the lower pair's VCE up for a few
-microseconds, because its cascode gate lags: on one op-amp a 1.45 V step in 1 us gave 1.39 V at
-tt and 1.56 V at fast. The overload bench uses 10 us edges, which give the 1.277 V above. Common-
-mode steps faster than that are outside what the benches cover.
+idle direct pair. And a fast common-mode step drove the lower pair's VCE up for a few
+microseconds, because its cascode gate lagged: on one op-amp a 1.45 V step in 1 us gave 1.39 V at
+tt and 1.56 V at fast. The next section has the cause and its repair.
+
+### Op-amp: the lower pair's collectors lagged its emitters at the handover
+With the inputs ramped together from AVDD/2 to AVSS in 50 us at ss, -20 C, AVDD 3.6 V, the
+lower pairs of A1 and A2 reached 1.479 V of VCE at CM 0.79 V for about a microsecond, and the
+overload bench at that crossing gave 1.465 V. The overload bench ran only at tt, slow (3.0 V) and
+fast, and the rows at ss, -20 C, 3.6 V took VCE from the gm_flat bench's DC sweep, which cannot
+show a lag. The same ramp read 1.388 V at tt with AVDD 3.6 V, 1.261 V at fast and 1.276 V at
+slow (3.0 V; there the largest is the direct pair's static 1.24 V at CM 0 plus the ramp's corner).
+
+Cause, from A1's waveforms (extracted, ss, -20 C, 3.6 V): while the lower pair idles, TL sits a
+catch VSG above the bases (2.77 V) and the cascode gate VGL sits on the lower cap (VCAPL + VSGF,
+2.14 V), so the collectors wait at 2.92 V. When QS takes the tail, the relay pulls TL down by a
+VBE and a catch VSG, 1.3 V, in under a microsecond. GTL, the shifted copy of TL, is pulled down
+only by the 0.125 uA sink XMGY4 (about 0.6 V/us on its 0.2 pF): it crossed VCAPL 0.6 us after TL
+had landed, VGL left the cap only then, and the collectors came down about a microsecond after
+TL. The cap follows AVDD while TL after the handover follows the input, so the step is largest at
+high supply and cold. T has no such step: it follows the common mode.
+
+Repair: four 12 um cmim in parallel (0.87 pF) from TL to GTL, across the lower shift. About 80 %
+of TL's step reaches GTL at once, and the shift chain sets GTL's DC level again within a few
+microseconds (it undershoots by about 0.15 V, which lowers VCE). A larger sink would cost supply
+current in all three op-amps and still slew. On the schematic at ss, -20 C, 3.6 V the ramp's
+largest VCE fell from 1.421 to 1.2535 V with 4 x 12 um and to 1.2534 V with 4 x 18 um: the rest
+is the direct pair's static VCE at CM 0, so the smaller cap was kept. The caps form a third
+2 x 2 block above the Miller caps, and TL and GTL run on spines at the right edge, AVDD's spine
+between them and the output gates.
+
+The first whole sign-off with the caps failed the noise row at the slow corner: 9.37 uVrms
+against 1.39 before, and the model row with it (8.74), while the gain at 10 Hz read 5.063. The
+operating point was the same but for two nodes of the relay: at slow, T (0.79 V at mid-supply)
+stays below VCQ - VT, so the emitter switch XMES passes the keeper's 20 nA from T, QS is off, and
+the relay's diode RLY was held by leakage alone (2e11 Ohm at 1 Hz). Its voltage after the
+operating-point transient was whatever the wake left (2.67 V with the caps, 2.72 V without), and
+with it the impedance on TL (90 kOhm against 1.5 MOhm) and A1's loop gain. 400 us of transient
+instead of 100 us did not move it. An ideal 5 nA sink on QS's collector or on RLY brought the gain
+back to 5.00002; 20 nA on the collector read 5.0007. A first repair, two keeper devices in series
+on QS's collector (3 nA at ss, -20 C), fixed the slow corner (1.349 uVrms) but failed at fast: its
+current adds to the relay's, which sinks from TL against the idle hold's 50 nA, and with the catch
+followers near zero current TL's small-signal state hung on the transient's history. The model
+bench's transistor noise at fast read 1.541 uVrms with 0.1 us steps and 2.396 with 0.05 us steps
+at the same printed operating point, and the planted half-bias fault stopped that bench at fast
+with NaN. The relay now has a pull-up instead: two 0.5u/100u PMOS on
+VBQ in series, about 5 nA into RLY, which holds RLY at AVDD and the relay off while QS is off. With
+an ideal 5 nA pull-up the gain read 4.99998 at fast with either step and 5.00003 at slow; drawn,
+the model bench reads 1.43 (tt), 1.32 (slow) and 1.52 uVrms (fast), and with the planted fault
+2.17, 2.04 and 2.25. The pull-ups sit in a row of their own; the cell is 434 x 851 um.
+
+The bench (`benches/cm_ramp.sp`) ramps down and back up, then steps the common mode 1.45 V down
+in 1 us and back. Extracted, with the caps:
+
+| corner | ramp, before | ramp, after | 1.45 V step in 1 us, before | step, after |
+|---|---|---|---|---|
+| tt | 1.133 | 1.133 | 1.129 | 1.129 |
+| tt, 3.6 V | 1.388 | 1.130 | 1.365 | 1.191 |
+| slow (3.0 V) | 1.276 | 1.275 | not run | 1.276 |
+| ss, -20 C, 3.6 V | 1.479 | 1.269 | 1.449 | 1.255 |
+| fast | 1.261 | 1.100 | 1.254 | 1.137 |
+
+The "before" steps at tt and fast came from a copy of the bench with the step alone. After the
+repair the lower pair's own largest VCE on the ramp is its settled 1.10 to 1.13 V, and the
+figures above 1.2 V are the direct pair at CM 0. The overload bench at ss, -20 C, 3.6 V reads
+1.271 V (1.465 V before). Rows cm_ramp_vce and cm_step_vce hold at every corner, and
+cm_ramp_vce_slow_high_supply, cm_step_vce_slow_high_supply and overload_vce_slow_high_supply at
+ss, -20 C, 3.6 V.
 
 ## Crossings
 
