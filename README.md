@@ -52,46 +52,46 @@ signoff/lb_opamp.toml` ended SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 | gain from a 10 Hz transient | 4.95 to 5.05 | 5.000 | tt (only) | `signoff/lilbeat.toml`, ia_tran | op-amps and bias extracted | met |
 | gain at 10 Hz | 4.9 to 5.1 | 5.0001 to 5.0002 | slow | `signoff/lilbeat.toml`, ia_ac | op-amps and bias extracted | met |
 | gain at ff, 85 C, 3.0 V, 2 ms after EN | 4.9 to 5.1 | 5.000 | fast, 3.0 V | `signoff/lilbeat.toml`, wake | op-amps and bias extracted | met (project row) |
-| input noise, 0.5 to 150 Hz | 2.0 uVrms | 1.35 (slow) to 1.54 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | met |
-| input noise, stretch | 1.0 uVrms | 1.35 (slow) to 1.54 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing) |
-| input noise at CM 0, 0.1 and 0.2 V, stretch | 3.0 uVrms | 131,000 (tt) to 208,000 | slow | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing): A1 and A2 can't pull their outputs below about 0.5 V |
-| input noise at CM 0.8 V | 3.0 uVrms | 7.03 (slow) to 8.80 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (project row, in `signoff/pending`) |
-| input noise at CM 0.8 V, stretch | 2.0 uVrms | 7.03 (slow) to 8.80 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing) |
+| input noise, 0.5 to 150 Hz | 2.0 uVrms | 1.34 (slow) to 1.55 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | met |
+| input noise, stretch | 1.0 uVrms | 1.34 (slow) to 1.55 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing) |
+| input noise at CM 0, 0.1 and 0.2 V, stretch | 3.0 uVrms | 165,000 (tt) to 301,000 | slow | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing): A1 and A2 can't pull their outputs below about 0.5 V |
+| input noise at CM 0.8 V | 3.0 uVrms | 6.90 (slow) to 8.84 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (project row, in `signoff/pending`) |
+| input noise at CM 0.8 V, stretch | 2.0 uVrms | 6.90 (slow) to 8.84 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing) |
 | gm spread over CM 0 V to AVDD | 25 % | 5.1 (tt) to 7.6 | fast | `signoff/lilbeat.toml`, gm_flat | op-amps and bias extracted | met |
 | largest VCE over the CM sweep | 1.3 V | 1.075 (fast) to 1.240 | slow | `signoff/lilbeat.toml`, gm_flat | op-amps and bias extracted | met |
 | largest VCE over the CM sweep at ss, -20 C, 3.6 V | 1.3 V | 1.236 | slow, 3.6 V | `signoff/lilbeat.toml`, gm_flat | op-amps and bias extracted | met (project row) |
 | largest VCE with the inputs overloaded or at a rail | 1.3 V | 1.146 (tt) to 1.277 | slow | `signoff/lilbeat.toml`, overload | op-amps and bias extracted | met (project row) |
 | largest VCE with the inputs overloaded, ss, -20 C, 3.6 V | 1.3 V | 1.271 | slow, 3.6 V | `signoff/lilbeat.toml`, overload | op-amps and bias extracted | met (project row) |
-| largest VCE, CM ramped from AVDD/2 to AVSS in 50 us and back | 1.3 V | 1.105 (fast) to 1.276 | slow | `signoff/lilbeat.toml`, cm_ramp | op-amps and bias extracted | met (project row) |
+| largest VCE, CM ramped from AVDD/2 to AVSS in 50 us and back | 1.3 V | 1.100 (fast) to 1.276 | slow | `signoff/lilbeat.toml`, cm_ramp | op-amps and bias extracted | met (project row) |
 | the same at ss, -20 C, 3.6 V | 1.3 V | 1.269 | slow, 3.6 V | `signoff/lilbeat.toml`, cm_ramp | op-amps and bias extracted | met (project row) |
-| largest VCE, CM stepped 1.45 V down from AVDD/2 in 1 us and back | 1.3 V | 1.129 (fast) to 1.276 | slow | `signoff/lilbeat.toml`, cm_ramp | op-amps and bias extracted | met (project row) |
+| largest VCE, CM stepped 1.45 V down from AVDD/2 in 1 us and back | 1.3 V | 1.130 (tt) to 1.276 | slow | `signoff/lilbeat.toml`, cm_ramp | op-amps and bias extracted | met (project row) |
 | the same at ss, -20 C, 3.6 V | 1.3 V | 1.254 | slow, 3.6 V | `signoff/lilbeat.toml`, cm_ramp | op-amps and bias extracted | met (project row) |
-| phase margin, A1 and A2 | 55 deg | 62.1 to 63.0 | slow | `signoff/lilbeat.toml`, stability | op-amps and bias extracted | met |
-| phase margin, A3 | 55 deg | 70.2 to 72.5 | fast | `signoff/lilbeat.toml`, stability | op-amps and bias extracted | met |
-| CMRR at 50 Hz, worst of 30 samples | 66 dB | 74.4 (sample 22) to 101.5 | tt (only) | `signoff/lilbeat.toml`, cmrr | op-amps and bias extracted | met |
+| phase margin, A1 and A2 | 55 deg | 61.7 to 63.2 | fast | `signoff/lilbeat.toml`, stability | op-amps and bias extracted | met |
+| phase margin, A3 | 55 deg | 69.4 to 72.9 | fast | `signoff/lilbeat.toml`, stability | op-amps and bias extracted | met |
+| CMRR at 50 Hz, worst of 30 samples | 66 dB | 74.4 (sample 22) to 97.9 | tt (only) | `signoff/lilbeat.toml`, cmrr | op-amps and bias extracted | met |
 | VALID after EN | 1 ms | 0.795 | every corner | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
-| OUT settling at VALID | 5 mV | below 0.0001 | every corner | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
-| largest VCE over power-down and wake-up | 1.3 V | 1.072 (fast) to 1.128 | slow | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
-| wake order: summing mirror biased before the folding sources | at least 0 us | 4.40 (fast) to 13.4 us | fast | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met (project row) |
-| AVDD current in the bias phase | 90 uA | 45.1 (slow) to 80.0 | fast | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
+| OUT settling at VALID | 5 mV | 0.0002 | fast | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
+| largest VCE over power-down and wake-up | 1.3 V | 1.074 (fast) to 1.126 | slow | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
+| wake order: summing mirror biased before the folding sources | at least 0 us | 4.18 (fast) to 13.2 us | fast | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met (project row) |
+| AVDD current in the bias phase | 90 uA | 45.0 (slow) to 79.9 | fast | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
 | PTAT start-up | 200 us | 1.40 (fast) to 1.92 | slow | `signoff/lilbeat.toml`, startup | op-amps and bias extracted | met |
-| PTAT start-up at ff, 85 C, 3.0 V | 200 us | 1.083 | fast, 3.0 V | `signoff/lilbeat.toml`, startup | op-amps and bias extracted | met (project row) |
+| PTAT start-up at ff, 85 C, 3.0 V | 200 us | 1.058 | fast, 3.0 V | `signoff/lilbeat.toml`, startup | op-amps and bias extracted | met (project row) |
 | supply current, awake | 90 uA | 88.2 | tt (only) | `signoff/lilbeat.toml`, supply | op-amps and bias extracted | met |
-| power-down current at 85 C, AVDD and DVDD | 200 nA | 7.8 (slow) to 41.3 | fast | `signoff/lilbeat.toml`, powerdown | op-amps and bias extracted, sequencer routed as kit cells | met |
-| AVDD and DVDD current after either supply ramp | 200 nA | 6.8 (slow) to 48.7 | fast | `signoff/lilbeat.toml`, ramps | op-amps and bias extracted, sequencer routed as kit cells | met |
-| phase margin of the drawn op-amp as a follower | 55 deg | 65.6 to 66.2 | fast | `signoff/lb_opamp.toml`, opamp_loop | op-amp and bias extracted | met |
+| power-down current at 85 C, AVDD and DVDD | 200 nA | 7.9 (slow) to 41.4 | fast | `signoff/lilbeat.toml`, powerdown | op-amps and bias extracted, sequencer routed as kit cells | met |
+| AVDD and DVDD current after either supply ramp | 200 nA | 6.9 (slow) to 48.8 | fast | `signoff/lilbeat.toml`, ramps | op-amps and bias extracted, sequencer routed as kit cells | met |
+| phase margin of the drawn op-amp as a follower | 55 deg | 63.8 to 66.2 | fast | `signoff/lb_opamp.toml`, opamp_loop | op-amp and bias extracted | met |
 | sequencer bench failures | 0 | 0 (598 checks) | no corner | `signoff/lilbeat.toml`, seq_tb | RTL and always-on cells in Icarus | met |
 | sequencer outputs unknown after reset | 0 | 0 | no corner | `signoff/lilbeat.toml`, seq_reset | RTL and always-on cells in Icarus | met |
 | routed sequencer: setup slack, hold slack, violations | 0 ns, 0 ns, 0 | 30514 ns, 0.127 ns, 0 | slow and fast Liberty, 5 % derate | `signoff/lilbeat.toml`, seq_flow | routed | met |
-| Verilog-A model against the transistors, integrated noise | 1.5 dB | 0.127 (slow) to 0.155 | fast | `signoff/lilbeat.toml`, model | model and transistors (op-amps and bias extracted) | met |
-| the model's integrated input noise | 2.0 uVrms | 1.33 (slow) to 1.51 | fast | `signoff/lilbeat.toml`, model | model | met (project row) |
+| Verilog-A model against the transistors, integrated noise | 1.5 dB | 0.123 (slow) to 0.155 | fast | `signoff/lilbeat.toml`, model | model and transistors (op-amps and bias extracted) | met |
+| the model's integrated input noise | 2.0 uVrms | 1.32 (slow) to 1.52 | fast | `signoff/lilbeat.toml`, model | model | met (project row) |
 
 The small-signal benches (ia_ac, noise, stability) run `.ac` and `.noise` after a transient
 operating point, which leaves a small error in ngspice's npn13G2 (0.23 % on the gain and 0.7 % on
 the noise in one run at tt; see `doc/design-notes.md`). The CMRR bench takes its
 common-mode and differential gains from one transient for that reason. Its worst sample is set by
 the gain network's resistor mismatch (74.4 dB for the network alone on sample 22); the input
-op-amps' term is 95 dB or more on every sample.
+op-amps' term is 94 dB or more on every sample.
 
 The op-amp (434 x 851 um) and its bias blocks lb_ptat (107 x 201 um) and lb_swbias (95 x 173 um)
 are drawn, and pass DRC, LVS and extraction in `signoff run signoff/lb_opamp.toml`. That
@@ -209,25 +209,25 @@ while a measurement here must fail on a missing or garbled input. spicelib is in
 ### CI run time
 
 CI must end within two hours on a 2-core machine, so its CPU time is measured as well as its
-result. Each tree below ran `.ci/run` on a clean clone with an empty HOME under `/usr/bin/time`,
-one after the other on the 8-core development host with nothing else running:
+result. Each tree below ran `.ci/run` on a clean clone with an empty HOME under `/usr/bin/time`
+on the 8-core development host:
 
 | tree | commit | CPU time, user + sys | wall time, 8 cores | result |
 |---|---|---|---|---|
 | before the run-cost work | 7175cc4 | 13,874 s (231 min) | 2,182 s (36.4 min) | SIGNOFF PASS (both), tests pass |
-| this tree | 4e3f450 | 5,593 s (93.2 min) | 1,002 s (16.7 min) | SIGNOFF OPEN (lilbeat), SIGNOFF PASS (lb_opamp), tests pass |
+| after the run-cost work | 4e3f450 | 5,593 s (93.2 min) | 1,002 s (16.7 min) | SIGNOFF OPEN (lilbeat), SIGNOFF PASS (lb_opamp), tests pass |
+| this op-amp, with the common-mode ramp bench | daeab7d | 11,381 s (190 min; 11,257 s user, 124 s sys) | 2,094 s (34.9 min) | SIGNOFF OPEN (lilbeat), SIGNOFF PASS (lb_opamp), 181 tests pass, exit 0 |
 
-A last clean-clone run of commit 99e2bc3, which differs from 4e3f450 in documents, the pending
-list's wording and a clock task in the reset test, ended the same way (SIGNOFF OPEN and SIGNOFF
-PASS, tests pass, exit 0) in 6,671 CPU-s (6,581 s user, 90 s sys) and 1,239 s of wall time. It
-ran alone but not straight after the older tree, so it is not one of the two timed runs.
-
-The ratio is 0.40 (5,593 s against 13,874 s). The newer tree was timed first and the older one
-straight after it. Later commits change only documents, the wording of `signoff/pending` and the reset test's clock loop. On 2 cores the newer tree's CPU time is
-about 47 minutes of wall time at best. The design notes ("Run cost") list what was changed, with
-every row, corner, sample and fault kept, and the attempts that were dropped. The newer tree also
-runs more than the older one: the overload bench, the CM 0.8 V noise point, the routed sequencer
-in the power-down and ramps benches, and the flow inside `make rtl` as well as in its own bench.
+The first two ran one after the other with nothing else running, the older tree straight after
+the newer; their ratio is 0.40. The run of daeab7d shared the host with one other simulation
+(the datasheet's noise-against-CM sweep), which lengthened its wall time but not the CPU time of
+its own processes; the clone sat outside the project's folder, so its lock check read N/A.
+Later commits change only documents and the datasheet's curves. The CPU time grew from 6,671 s
+(a clean-clone run of 99e2bc3) to 11,381 s with the rows added since: the cm_ramp bench at four
+corner settings (400 us records in steps of at most 0.1 us) and the overload bench's 4.6 ms
+record once more at ss, -20 C, 3.6 V. On 2 cores 11,381 CPU-s is about 95 minutes of wall time at
+best, inside the two hours with little room. The design notes ("Run cost") list what was changed
+for run cost, with every row, corner, sample and fault kept, and the attempts that were dropped.
 
 ## Documents
 

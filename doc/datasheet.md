@@ -58,11 +58,15 @@ though, depend on the input common mode, as the curve below shows:
 
 | input common mode | input noise, 0.5 to 150 Hz, tt | gain |
 |---|---|---|
-| 1.1 V to AVDD - 0.2 V | 1.42 to 1.53 uVrms | 5 |
-| 0.5 to 0.8 V | 8.0 to 8.3 uVrms | 5 |
-| 0.2 V | 24 mVrms | lost |
+| 1.1 to 2.0 V, and 2.6 V | 1.43 to 1.48 uVrms | 5 |
+| 2.3 V | 2.32 uVrms | 5 |
+| 2.9 and 3.1 V | 1.67 to 1.69 uVrms | 5 |
+| 0.5 to 0.8 V | 7.6 to 8.0 uVrms | 5 |
+| 0.2 V | 165 mVrms | lost |
 
-The specified 2 uVrms therefore holds from 1.1 V of common mode up to AVDD - 0.2 V. Below the
+The specified 2 uVrms holds at mid-supply (the noise row) and, in this sweep at tt, from 1.1 V
+to AVDD - 0.2 V except at 2.3 V (2.32 uVrms); the design notes ("Op-amp: the lower pair's
+collectors lagged its emitters at the handover") say what is known of that point. Below the
 handover at about 1 V the lower pair takes the signal through the PMOS level-shift followers,
 whose 1/f noise and shift resistors set the figure. Below about 0.5 V, A1 and A2 can no longer
 pull O1 and O2 down, because their output gates are clamped to keep every npn13G2 under 1.3 V of
@@ -112,39 +116,39 @@ and bias extracted". Rows that are not met are listed in `signoff/pending` with 
 | gain from a 10 Hz transient | 4.95 to 5.05 | 5.000 | tt (only) | `signoff/lilbeat.toml`, ia_tran | op-amps and bias extracted | met |
 | gain at 10 Hz | 4.9 to 5.1 | 5.0001 to 5.0002 | slow | `signoff/lilbeat.toml`, ia_ac | op-amps and bias extracted | met |
 | gain at ff, 85 C, 3.0 V, 2 ms after EN | 4.9 to 5.1 | 5.000 | fast, 3.0 V | `signoff/lilbeat.toml`, wake | op-amps and bias extracted | met (project row) |
-| input noise, 0.5 to 150 Hz | 2.0 uVrms | 1.35 (slow) to 1.54 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | met |
-| input noise, stretch | 1.0 uVrms | 1.35 (slow) to 1.54 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing) |
-| input noise at CM 0, 0.1 and 0.2 V, stretch | 3.0 uVrms | 131,000 (tt) to 208,000 | slow | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing): A1 and A2 can't pull their outputs below about 0.5 V |
-| input noise at CM 0.8 V | 3.0 uVrms | 7.03 (slow) to 8.80 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (project row, in `signoff/pending`) |
-| input noise at CM 0.8 V, stretch | 2.0 uVrms | 7.03 (slow) to 8.80 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing) |
+| input noise, 0.5 to 150 Hz | 2.0 uVrms | 1.34 (slow) to 1.55 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | met |
+| input noise, stretch | 1.0 uVrms | 1.34 (slow) to 1.55 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing) |
+| input noise at CM 0, 0.1 and 0.2 V, stretch | 3.0 uVrms | 165,000 (tt) to 301,000 | slow | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing): A1 and A2 can't pull their outputs below about 0.5 V |
+| input noise at CM 0.8 V | 3.0 uVrms | 6.90 (slow) to 8.84 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (project row, in `signoff/pending`) |
+| input noise at CM 0.8 V, stretch | 2.0 uVrms | 6.90 (slow) to 8.84 | fast | `signoff/lilbeat.toml`, noise | op-amps and bias extracted | not met (stretch, gates nothing) |
 | gm spread over CM 0 V to AVDD | 25 % | 5.1 (tt) to 7.6 | fast | `signoff/lilbeat.toml`, gm_flat | op-amps and bias extracted | met |
 | largest VCE over the CM sweep | 1.3 V | 1.075 (fast) to 1.240 | slow | `signoff/lilbeat.toml`, gm_flat | op-amps and bias extracted | met |
 | largest VCE over the CM sweep at ss, -20 C, 3.6 V | 1.3 V | 1.236 | slow, 3.6 V | `signoff/lilbeat.toml`, gm_flat | op-amps and bias extracted | met (project row) |
 | largest VCE with the inputs overloaded or at a rail | 1.3 V | 1.146 (tt) to 1.277 | slow | `signoff/lilbeat.toml`, overload | op-amps and bias extracted | met (project row) |
 | largest VCE with the inputs overloaded, ss, -20 C, 3.6 V | 1.3 V | 1.271 | slow, 3.6 V | `signoff/lilbeat.toml`, overload | op-amps and bias extracted | met (project row) |
-| largest VCE, CM ramped from AVDD/2 to AVSS in 50 us and back | 1.3 V | 1.105 (fast) to 1.276 | slow | `signoff/lilbeat.toml`, cm_ramp | op-amps and bias extracted | met (project row) |
+| largest VCE, CM ramped from AVDD/2 to AVSS in 50 us and back | 1.3 V | 1.100 (fast) to 1.276 | slow | `signoff/lilbeat.toml`, cm_ramp | op-amps and bias extracted | met (project row) |
 | the same at ss, -20 C, 3.6 V | 1.3 V | 1.269 | slow, 3.6 V | `signoff/lilbeat.toml`, cm_ramp | op-amps and bias extracted | met (project row) |
-| largest VCE, CM stepped 1.45 V down from AVDD/2 in 1 us and back | 1.3 V | 1.129 (fast) to 1.276 | slow | `signoff/lilbeat.toml`, cm_ramp | op-amps and bias extracted | met (project row) |
+| largest VCE, CM stepped 1.45 V down from AVDD/2 in 1 us and back | 1.3 V | 1.130 (tt) to 1.276 | slow | `signoff/lilbeat.toml`, cm_ramp | op-amps and bias extracted | met (project row) |
 | the same at ss, -20 C, 3.6 V | 1.3 V | 1.254 | slow, 3.6 V | `signoff/lilbeat.toml`, cm_ramp | op-amps and bias extracted | met (project row) |
-| phase margin, A1 and A2 | 55 deg | 62.1 to 63.0 | slow | `signoff/lilbeat.toml`, stability | op-amps and bias extracted | met |
-| phase margin, A3 | 55 deg | 70.2 to 72.5 | fast | `signoff/lilbeat.toml`, stability | op-amps and bias extracted | met |
-| CMRR at 50 Hz, worst of 30 samples | 66 dB | 74.4 (sample 22) to 101.5 | tt (only) | `signoff/lilbeat.toml`, cmrr | op-amps and bias extracted | met |
+| phase margin, A1 and A2 | 55 deg | 61.7 to 63.2 | fast | `signoff/lilbeat.toml`, stability | op-amps and bias extracted | met |
+| phase margin, A3 | 55 deg | 69.4 to 72.9 | fast | `signoff/lilbeat.toml`, stability | op-amps and bias extracted | met |
+| CMRR at 50 Hz, worst of 30 samples | 66 dB | 74.4 (sample 22) to 97.9 | tt (only) | `signoff/lilbeat.toml`, cmrr | op-amps and bias extracted | met |
 | VALID after EN | 1 ms | 0.795 | every corner | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
-| OUT settling at VALID | 5 mV | below 0.0001 | every corner | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
-| largest VCE over power-down and wake-up | 1.3 V | 1.072 (fast) to 1.128 | slow | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
-| wake order: summing mirror biased before the folding sources | at least 0 us | 4.40 (fast) to 13.4 us | fast | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met (project row) |
-| AVDD current in the bias phase | 90 uA | 45.1 (slow) to 80.0 | fast | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
+| OUT settling at VALID | 5 mV | 0.0002 | fast | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
+| largest VCE over power-down and wake-up | 1.3 V | 1.074 (fast) to 1.126 | slow | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
+| wake order: summing mirror biased before the folding sources | at least 0 us | 4.18 (fast) to 13.2 us | fast | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met (project row) |
+| AVDD current in the bias phase | 90 uA | 45.0 (slow) to 79.9 | fast | `signoff/lilbeat.toml`, wake | op-amps and bias extracted, sequencer RTL | met |
 | PTAT start-up | 200 us | 1.40 (fast) to 1.92 | slow | `signoff/lilbeat.toml`, startup | op-amps and bias extracted | met |
-| PTAT start-up at ff, 85 C, 3.0 V | 200 us | 1.083 | fast, 3.0 V | `signoff/lilbeat.toml`, startup | op-amps and bias extracted | met (project row) |
+| PTAT start-up at ff, 85 C, 3.0 V | 200 us | 1.058 | fast, 3.0 V | `signoff/lilbeat.toml`, startup | op-amps and bias extracted | met (project row) |
 | supply current, awake | 90 uA | 88.2 | tt (only) | `signoff/lilbeat.toml`, supply | op-amps and bias extracted | met |
-| power-down current at 85 C, AVDD and DVDD | 200 nA | 7.8 (slow) to 41.3 | fast | `signoff/lilbeat.toml`, powerdown | op-amps and bias extracted, sequencer routed as kit cells | met |
-| AVDD and DVDD current after either supply ramp | 200 nA | 6.8 (slow) to 48.7 | fast | `signoff/lilbeat.toml`, ramps | op-amps and bias extracted, sequencer routed as kit cells | met |
-| phase margin of the drawn op-amp as a follower | 55 deg | 65.6 to 66.2 | fast | `signoff/lb_opamp.toml`, opamp_loop | op-amp and bias extracted | met |
+| power-down current at 85 C, AVDD and DVDD | 200 nA | 7.9 (slow) to 41.4 | fast | `signoff/lilbeat.toml`, powerdown | op-amps and bias extracted, sequencer routed as kit cells | met |
+| AVDD and DVDD current after either supply ramp | 200 nA | 6.9 (slow) to 48.8 | fast | `signoff/lilbeat.toml`, ramps | op-amps and bias extracted, sequencer routed as kit cells | met |
+| phase margin of the drawn op-amp as a follower | 55 deg | 63.8 to 66.2 | fast | `signoff/lb_opamp.toml`, opamp_loop | op-amp and bias extracted | met |
 | sequencer bench failures | 0 | 0 (598 checks) | no corner | `signoff/lilbeat.toml`, seq_tb | RTL and always-on cells in Icarus | met |
 | sequencer outputs unknown after reset | 0 | 0 | no corner | `signoff/lilbeat.toml`, seq_reset | RTL and always-on cells in Icarus | met |
 | routed sequencer: setup slack, hold slack, violations | 0 ns, 0 ns, 0 | 30514 ns, 0.127 ns, 0 | slow and fast Liberty, 5 % derate | `signoff/lilbeat.toml`, seq_flow | routed | met |
-| Verilog-A model against the transistors, integrated noise | 1.5 dB | 0.127 (slow) to 0.155 | fast | `signoff/lilbeat.toml`, model | model and transistors (op-amps and bias extracted) | met |
-| the model's integrated input noise | 2.0 uVrms | 1.33 (slow) to 1.51 | fast | `signoff/lilbeat.toml`, model | model | met (project row) |
+| Verilog-A model against the transistors, integrated noise | 1.5 dB | 0.123 (slow) to 0.155 | fast | `signoff/lilbeat.toml`, model | model and transistors (op-amps and bias extracted) | met |
+| the model's integrated input noise | 2.0 uVrms | 1.32 (slow) to 1.52 | fast | `signoff/lilbeat.toml`, model | model | met (project row) |
 
 The small-signal benches (ia_ac, noise, stability) run `.ac` and `.noise` after a transient
 operating point, which leaves a small error in ngspice's npn13G2 (0.23 % on the gain and 0.7 %

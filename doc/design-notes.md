@@ -590,6 +590,15 @@ an ideal 5 nA pull-up the gain read 4.99998 at fast with either step and 5.00003
 the model bench reads 1.43 (tt), 1.32 (slow) and 1.52 uVrms (fast), and with the planted fault
 2.17, 2.04 and 2.25. The pull-ups sit in a row of their own; the cell is 434 x 851 um.
 
+In the clean-clone CI run of this op-amp the noise row reads 1.458 (tt), 1.337 (slow) and 1.546
+uVrms (fast), and the CM 0.8 V row 7.64, 6.90 and 8.84 uVrms: the slow corner's 11.62 uVrms at CM
+0.8 V came from the same floating relay. The datasheet's noise-against-CM sweep at tt
+(`make noise-cm`) is not as smooth as before: 1.43 to 1.48 uVrms at 1.1 to 2.0 V and at 2.6 V, but
+2.32 uVrms at 2.3 V and 1.67 to 1.69 at 2.9 and 3.1 V, where the op-amp before the caps read 1.43
+to 1.53 at every point above 1.1 V. Each point starts from its own operating-point transient, and
+the scatter looks like the same kind of history-dependent small-signal state; its cause was not
+found in this round, and no row covers those common modes.
+
 The bench (`benches/cm_ramp.sp`) ramps down and back up, then steps the common mode 1.45 V down
 in 1 us and back. Extracted, with the caps:
 
