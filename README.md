@@ -217,13 +217,16 @@ on the 8-core development host:
 | before the run-cost work | 7175cc4 | 13,874 s (231 min) | 2,182 s (36.4 min) | SIGNOFF PASS (both), tests pass |
 | after the run-cost work | 4e3f450 | 5,593 s (93.2 min) | 1,002 s (16.7 min) | SIGNOFF OPEN (lilbeat), SIGNOFF PASS (lb_opamp), tests pass |
 | this op-amp, with the common-mode ramp bench | daeab7d | 11,381 s (190 min; 11,257 s user, 124 s sys) | 2,094 s (34.9 min) | SIGNOFF OPEN (lilbeat), SIGNOFF PASS (lb_opamp), 181 tests pass, exit 0 |
+| the same circuits, documents updated | 3eac4de | 10,856 s (181 min; 10,740 s user, 116 s sys) | 1,850 s (30.8 min) | SIGNOFF OPEN (lilbeat), SIGNOFF PASS (lb_opamp), lock PASS, 181 tests pass, exit 0 |
 
 The first two ran one after the other with nothing else running, the older tree straight after
 the newer; their ratio is 0.40. The run of daeab7d shared the host with one other simulation
 (the datasheet's noise-against-CM sweep), which lengthened its wall time but not the CPU time of
-its own processes; the clone sat outside the project's folder, so its lock check read N/A.
-Later commits change only documents and the datasheet's curves. The CPU time grew from 6,671 s
-(a clean-clone run of 99e2bc3) to 11,381 s with the rows added since: the cm_ramp bench at four
+its own processes; the clone sat outside the project's folder, so its lock check read N/A. The
+run of 3eac4de, whose circuits and benches are those of daeab7d, ran alone in a clone beside the
+project's folder, where the lock check passed; later commits change only this section. The CPU
+time grew from 6,671 s (a clean-clone run
+of 99e2bc3) to 10,856 to 11,381 s with the rows added since: the cm_ramp bench at four
 corner settings (400 us records in steps of at most 0.1 us) and the overload bench's 4.6 ms
 record once more at ss, -20 C, 3.6 V. On 2 cores 11,381 CPU-s is about 95 minutes of wall time at
 best, inside the two hours with little room. The design notes ("Run cost") list what was changed
