@@ -43,8 +43,7 @@ def main():
         errors = {name: measure.value_at(time, np.real(plot[plus] - plot[minus]), before)
                   for name, (plus, minus) in INPUTS.items()}
         opened = overload.open_loops(errors, OPEN_LOOP)
-        inside = (time >= start) & (time <= end)
-        part = raw.Plot(plot.name, plot.flags, plot.names, plot.data[inside])
+        part = raw.between(plot, start, end)
         vce, device, _, _ = junctions.junction_extremes(part, devices)
         settle = overload.recovery(time, out, stop, end, SETTLE_BAND)
         recoveries.append(settle)
