@@ -103,8 +103,9 @@ XMRN1 RLN RLN AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u p
 XMRN2 TL RLN AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * idle hold on TL
-* Above the handover the relay still sinks the keeper's 20 nA from TL. The pull-up sources
-* more than that, so TL rises until a catch follower takes the rest at a base plus one VSG: the
+* Above the handover the relay still sinks the keeper's 20 nA, less the relay pull-up's 5 nA,
+* from TL. XMHP sources more than that, so TL rises until a catch follower takes the rest at a
+* base plus one VSG: the
 * idle lower pair sits at reverse VBE and carries no current that the clamp could move with CM.
 XMHP  TL VBQ AVDD AVDD sg13_hv_pmos w=1u l=40u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; W/L a tenth of the VBQ reference, about 50 nA
 XMHC1 AVSS BLP TL TL sg13_hv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
